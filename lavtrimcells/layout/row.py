@@ -1,0 +1,148 @@
+"""A row of fingers in one diffusion, each stripe and gate strapped to its net.
+
+Source stripes of the row's source net reach a met1 bar under the diffusion.
+Every other stripe net gets a met3 track below that bar, and every gate net a
+met3 track above the gate contacts; met2 stubs and via stacks join them.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import devices, route, tech
+
+TRACK_WIDTH = 0.34
+TRACK_PITCH = 0.74
+SOURCE_BAR = 0.30
+STUB = 0.28
+
+
+@dataclass
+class Row:
+    cell: db.Cell
+    device: devices.Device
+    source_net: str
+    tracks: dict = field(default_factory=dict)
+    source_bar: tuple = None
+    region: tuple = None
+    left: float = 0.0
+    right: float = 0.0
+
+
+def _um(value):
+    return value * tech.DBU
+
+
+SEGMENT_GAP = 0.5
+
+
+def build(layout, name, kind, w, l, segments, source_net):
+    """Draw the row as a new cell from segments of (stripe nets, gate nets), left to right.
+
+    Each segment is one device in its own diffusion. The Row's tracks map
+    ("drain", net) and ("gate", net) to the y of a met3 track that runs the
+    whole row; a net that is both (a diode) has two.
+    """
+    cell = layout.create_cell(name)
+    placed = []
+    x = 0.0
+    for stripe_nets, gate_nets in segments:
+        nf = len(gate_nets)
+        if len(stripe_nets) != nf + 1:
+            raise ValueError(f"{name}: {nf} fingers need {nf + 1} stripe nets, not {len(stripe_nets)}")
+        device = devices.load(layout, kind, w, l, nf)
+        offset = route.snap(x - _um(device.bbox.left))
+        cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(route.dbu(offset), 0)))
+        placed.append((device, offset, stripe_nets, gate_nets))
+        x = offset + _um(device.bbox.right) + SEGMENT_GAP
+    if not any(source_net in stripes for _, _, stripes, _ in placed):
+        raise ValueError(f"{name}: the source net {source_net} is on no stripe")
+    first = placed[0][0]
+    diff_bottom, diff_top = _um(first.diff.bottom), _um(first.diff.top)
+    diff_middle = route.snap((diff_bottom + diff_top) / 2)
+    left = 0.0
+    right = x - SEGMENT_GAP
+
+    # source bar under the diffusion
+    bar_top = diff_bottom - 0.2
+    bar_bottom = bar_top - SOURCE_BAR
+    source_x = []
+    for device, offset, stripe_nets, _ in placed:
+        for stripe, net in zip(device.stripes, stripe_nets):
+            if net == source_net:
+                x1, x2 = offset + _um(stripe.left), offset + _um(stripe.right)
+                route.rect(cell, "met1", x1, bar_bottom, x2, diff_bottom + 0.01)
+                source_x.append((x1 + x2) / 2)
+    bar = (min(source_x) - 0.115, bar_bottom, max(source_x) + 0.115, bar_top)
+    route.rect(cell, "met1", *bar)
+
+    # drain tracks below the bar
+    drain_nets = []
+    for _, _, stripe_nets, _ in placed:
+        for net in stripe_nets:
+            if net != source_net and net not in drain_nets:
+                drain_nets.append(net)
+    tracks = {}
+    for index, net in enumerate(drain_nets):
+        y = bar_bottom - 0.6 - index * TRACK_PITCH
+        route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
+        tracks[("drain", net)] = y
+    for device, offset, stripe_nets, _ in placed:
+        for stripe, net in zip(device.stripes, stripe_nets):
+            if net == source_net:
+                continue
+            x = offset + _um(stripe.left + stripe.right) / 2
+            y = tracks[("drain", net)]
+            route.via(cell, x, diff_middle, "met1", "met2")
+            route.vwire(cell, "met2", x, y, diff_middle, STUB)
+            route.via(cell, x, y, "met2", "met3")
+
+    # gate tracks above the contacts
+    gate_order = []
+    for _, _, _, gate_nets in placed:
+        for net in gate_nets:
+            if net not in gate_order:
+                gate_order.append(net)
+    pad_top = max(_um(pad.top) for device, *_ in placed for pad in device.gates)
+    pad_middle = route.snap((_um(first.gates[0].bottom) + _um(first.gates[0].top)) / 2)
+    for index, net in enumerate(gate_order):
+        y = pad_top + 0.45 + index * TRACK_PITCH
+        route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
+        tracks[("gate", net)] = y
+    for device, offset, _, gate_nets in placed:
+        for pad, net in zip(device.gates, gate_nets):
+            x = offset + _um(pad.left + pad.right) / 2
+            y = tracks[("gate", net)]
+            route.via(cell, x, pad_middle, "met1", "met2")
+            route.vwire(cell, "met2", x, pad_middle, y, STUB)
+            route.via(cell, x, y, "met2", "met3")
+
+    lowest = min((y for (side, net), y in tracks.items() if side == "drain"), default=bar_bottom)
+    highest = max((y for (side, net), y in tracks.items() if side == "gate"), default=pad_top)
+    region = (left, min(lowest - TRACK_WIDTH / 2, _um(first.bbox.bottom)),
+              right, max(highest + TRACK_WIDTH / 2, _um(first.bbox.top)))
+    return Row(cell, first, source_net, tracks, bar, region, left, right)
+
+
+def interdigitated(pattern):
+    """Stripe and gate labels for units of two fingers sharing a drain (S D S)."""
+    gates = []
+    stripes = ["source"]
+    for unit in pattern:
+        gates += [unit, unit]
+        stripes += [unit, "source"]
+    return stripes, gates
+
+
+def with_dummies(stripe_nets, gate_nets, rail, source, dummies=1):
+    """Segments for a row with end dummies wired wholly to the rail.
+
+    Where the source is the rail the dummies share the diffusion; otherwise
+    each end gets a device of its own, so that no dummy joins a signal net.
+    """
+    if dummies == 0:
+        return [(stripe_nets, gate_nets)]
+    if source == rail:
+        return [([rail] * dummies + stripe_nets + [rail] * dummies, [rail] * dummies + gate_nets + [rail] * dummies)]
+    dummy = ([rail] * (dummies + 1), [rail] * dummies)
+    return [dummy, (stripe_nets, gate_nets), dummy]
