@@ -2,7 +2,7 @@
 
 import sys
 
-from ..layout import mirror, pair
+from ..layout import group, mirror, pair, row
 from . import common
 
 CELLS = {}
@@ -20,7 +20,7 @@ def prim_mirror_n4_small(layout):
 
 @cell
 def prim_mirror_n4_large(layout):
-    return mirror.mirror(layout, "prim_mirror_n4_large", "nfet", 2.0, 4.0, (1, 4), ("ref", "out"), "vss")
+    return mirror.mirror(layout, "prim_mirror_n4_large", "nfet", 2.0, 8.0, (1, 4), ("ref", "out"), "vss")
 
 
 @cell
@@ -38,6 +38,52 @@ def prim_pair_n_abba(layout):
 def prim_pair_p_cross(layout):
     return pair.pair(layout, "prim_pair_p_cross", "pfet", 2.0, 1.0, 1, {"a": "inp", "b": "inn"},
                      {"a": "outn", "b": "outp"}, "tail", "vdd", style="cross")
+
+
+@cell
+def prim_mirror_p4_large(layout):
+    return mirror.mirror(layout, "prim_mirror_p4_large", "pfet", 2.0, 4.0, (1, 4), ("ref", "out"), "vdd")
+
+
+@cell
+def prim_pair_p_abba(layout):
+    return pair.pair(layout, "prim_pair_p_abba", "pfet", 2.0, 2.0, 2, {"a": "inp", "b": "inn"},
+                     {"a": "outn", "b": "outp"}, "tail", "vdd")
+
+
+@cell
+def prim_pair_n_cross(layout):
+    return pair.pair(layout, "prim_pair_n_cross", "nfet", 1.0, 1.0, 2, {"a": "inp", "b": "inn"},
+                     {"a": "outn", "b": "outp"}, "tail", "vss", style="cross")
+
+
+def device(layout, name, kind, w, l, nf, rail):
+    """One device of nf fingers in its own guard ring, body on the ring."""
+    stripes = ["s" if index % 2 == 0 else "d" for index in range(nf + 1)]
+    fingers = row.build(layout, f"{name}_row", kind, w, l, [(stripes, ["g"] * nf)], "s")
+    block = group.new(layout, name, kind, rail)
+    block.stack([(fingers, "s")])
+    return block.finish()
+
+
+@cell
+def prim_device_n_small(layout):
+    return device(layout, "prim_device_n_small", "nfet", 1.0, 0.5, 2, "vss")
+
+
+@cell
+def prim_device_n_large(layout):
+    return device(layout, "prim_device_n_large", "nfet", 4.0, 2.0, 4, "vss")
+
+
+@cell
+def prim_device_p_small(layout):
+    return device(layout, "prim_device_p_small", "pfet", 1.0, 0.5, 2, "vdd")
+
+
+@cell
+def prim_device_p_large(layout):
+    return device(layout, "prim_device_p_large", "pfet", 4.0, 2.0, 3, "vdd")
 
 
 def build(names=None, folder="build/gds"):

@@ -53,15 +53,24 @@ def generate(requests):
             todo.append((name, kind, w, l, nf))
     if not todo:
         return
+    # other processes share the cache, so draw under private names and rename
+    tag = f"part{os.getpid()}"
     script = []
     for name, kind, w, l, nf in todo:
-        script.append(_DRAW.format(name=name, model=KINDS[kind], w=w, l=l, nf=nf, gds=f"{name}.gds"))
+        script.append(_DRAW.format(name=name, model=KINDS[kind], w=w, l=l, nf=nf, gds=f"{name}_{tag}.gds"))
     script.append("quit -noprompt\n")
-    tcl = folder / "generate.tcl"
+    tcl = folder / f"generate_{tag}.tcl"
     tcl.write_text("".join(script))
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(tcl)],
-        cwd=folder, capture_output=True, text=True, timeout=600)
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(tcl)],
+            cwd=folder, capture_output=True, text=True, timeout=600)
+    finally:
+        tcl.unlink()
+    for name, *_ in todo:
+        drawn = folder / f"{name}_{tag}.gds"
+        if drawn.is_file():
+            os.replace(drawn, folder / f"{name}.gds")
     missing = [name for name, *_ in todo if not (folder / f"{name}.gds").is_file()]
     if result.returncode != 0 or missing:
         raise RuntimeError(f"Magic did not draw {missing or 'all devices'}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

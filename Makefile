@@ -1,0 +1,30 @@
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS = asdm_comparator
+CONFIGS = primitives asdm
+
+.PHONY: all build layouts netlists signoff test clean
+
+all: build signoff
+
+build: layouts netlists
+
+layouts:
+	$(PYTHON) -m lavtrimcells.cells.primitives
+	$(PYTHON) -m lavtrimcells.cells.comparator
+
+netlists: $(SCHEMATICS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
+	test -s $@
+
+signoff:
+	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the asdm (revision 1) was reviewed before any design work by three
+independent passes, each given only the requirements and the plan. The faults
+that they could show with a failing case are listed below with the fix that
+revision 2 of the plan carries. No requirement was eased. The last column names
+the bench, row or run that covers each finding, or says ``open`` where a later
+part of the block brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 4 uA comparator with 4/4 um loads trips 0.35 to 0.85 us late under a
+       5 mV/us ramp (overshoot 3.3 to 4.2 mV), so the loop runs at half the
+       cycle frequency that equation (2-5) gives with the DC hysteresis, and
+       the calibration trims the DC h to about 3.3 mV.
+     - blocks h_trimmed, h_trimmed_mc, calibration
+     - Comparator sized for overshoot (16 uA tail, small loads). The
+       calibration uses h_loop from alpha and beta minus the nominal overshoot
+       of each code. The delay stays a stretch row.
+     - trim bench figures overshoot_mv and delay_ns at every corner, project
+       row overshoot (at most 1.2 mV). Equation (2-5) with the drawn
+       comparator: open (calibration).
+   * - R2
+     - h of a fixed code scales with absolute temperature, so 22 mV at the top
+       code of six bits gives 16.3 to 17.1 mV at fast, the step near 5 mV is
+       0.5 mV at slow, and dc/cc mismatch lifts code 0 to 6.1 mV at slow.
+     - blocks trim_high, h_trimmed_mc
+     - Seven binary bits, fixed cc equal to dc so that code 0 is near zero,
+       code 127 at least 25 mV at tt, step near 5 mV about 0.2 mV at tt.
+     - trim bench figures h_code_min_mv and h_code_max_mv at every corner
+       (rows trim_low and trim_high). Code 0 and code 127 over mismatch: open
+       (calibration).
+   * - R3
+     - A pmos trim switch driven straight from trim[k] turns off when the bit
+       is set, so a higher code gives a smaller h and the bit-weight check
+       fails at every corner.
+     - blocks calibration
+     - Each switch gate is driven through an inverter inside the cell.
+     - project row h_code1_above_code0 at every corner.
+   * - R4
+     - The nmos loads of Gm1 refer 37 to 148 uV rms to the input over 10 kHz,
+       which a transient bench cannot see.
+     - blocks sndr on silicon
+     - Noise budgeted as current into C_int (34 pA rms). The sndr figure adds
+       the integrated noise of a .noise run.
+     - open (integrator, modulator)
+   * - R5
+     - Load and tail mismatch gives an input offset of 12 to 19% of full
+       scale, and a frequency-based estimate then trims h 18% low.
+     - blocks h_trimmed_mc, erodes sndr
+     - h_loop from alpha and beta, exact for any offset. Sources sized for a
+       3 sigma offset of 5% of full scale. Offset row over 40 samples.
+     - open (integrator, calibration)
+   * - R6
+     - At ss, -40 C and 3.0 V a pmos input device needs 1.4 V of Vsg, which
+       leaves nothing for tail and degeneration with the input at 1.2 V.
+     - erodes margin
+     - Input common mode 0.8 V with one tail, output common mode 1.4 V.
+     - open (integrator at the crossings)
+   * - R7
+     - With delta below one the weight check fails, no code is chosen and
+       h_trimmed is never printed, so the planted fault rests on a missing
+       figure.
+     - blocks a planted fault
+     - The trim bench sweeps at a defined code and prints h as 0 when the
+       trip points coincide.
+     - the comparator trim bench prints 0 for coinciding trip points; the
+       fault itself is open (calibration).
+   * - R8
+     - Gm1 follows mobility while the feedback current follows ibias, so full
+       scale is 227 mV at slow and 103 mV at fast, and the input overloads.
+     - stretch row unmet, overload in use
+     - None to full scale in this revision. Overload row added.
+     - open (modulator)
+   * - R9
+     - 120 mismatch samples of a full calibration take 70 to 120 CPU-minutes.
+     - blocks the 60-minute CI limit
+     - Full calibration at the nominal corners only, mismatch samples search
+       near the nominal code, long forms outside CI.
+     - CI time in every closing note; open for the calibration counts.
+   * - R10
+     - 40 pF of 30 x 30 um units needs a 7 x 7 grid with its dummy ring,
+       about 220 um, against 160 um in the floorplan.
+     - minor
+     - The floorplan holds about 225 x 225 um for C_int.
+     - open (integrator layout)

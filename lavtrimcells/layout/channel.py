@@ -1,0 +1,43 @@
+"""A routing channel beside a column of groups: one met4 spine per net.
+
+Each terminal is a point on met3 at a group's left edge; its met3 stub runs
+left to the spine of its net and drops a via there. Groups must not share a
+terminal height, which holds when they are stacked.
+"""
+
+from . import route, row
+
+SPINE_WIDTH = 0.34
+SPINE_PITCH = 0.74
+
+
+def route_nets(cell, terminals, right, order=None):
+    """terminals maps a net to its (x, y) met3 points; spines stand left of right.
+
+    Returns the x of each net's spine. A net with a single terminal still gets
+    a spine, so that it can carry the port label.
+    """
+    nets = order or sorted(terminals)
+    missing = [net for net in terminals if net not in nets]
+    if missing:
+        raise ValueError(f"no spine ordered for {missing}")
+    heights = {}
+    for net, points in terminals.items():
+        for x, y in points:
+            key = round(y, 3)
+            if key in heights and heights[key] != net:
+                raise ValueError(f"{net} and {heights[key]} both have a terminal at y = {y}")
+            heights[key] = net
+    spines = {}
+    for index, net in enumerate(nets):
+        if net not in terminals:
+            continue
+        x = right - SPINE_PITCH * (len(nets) - index)
+        ys = [y for _, y in terminals[net]]
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        route.vwire(cell, "met4", x, low, high, SPINE_WIDTH)
+        for tx, y in terminals[net]:
+            route.hwire(cell, "met3", x - 0.2, tx, y, row.TRACK_WIDTH)
+            route.via(cell, x, y, "met3", "met4", horizontal=True)
+        spines[net] = (x, low, high)
+    return spines

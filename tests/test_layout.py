@@ -1,0 +1,217 @@
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from lavtrimcells.cells import common, primitives
+from lavtrimcells.checks import guardring
+from lavtrimcells.layout import devices, mirror, pair, route, row, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="the ngspice binary is not installed")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def device_cache(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        folder = tmp_path_factory.mktemp("devices")
+        patch.setenv("LAVTRIMCELLS_CACHE", str(folder))
+        yield folder
+
+
+def centre(order, label):
+    places = [index for index, item in enumerate(order) if item == label]
+    return sum(places) / len(places)
+
+
+# centroid order
+
+@pytest.mark.parametrize("counts", [{"a": 1, "b": 4}, {"a": 2, "b": 4}, {"a": 4, "b": 4}, {"a": 2, "b": 6, "c": 4},
+                                    {"a": 3, "b": 2}, {"a": 2, "b": 5, "c": 2}])
+def test_centroid_order_is_symmetric(counts):
+    order = mirror.centroid_order(counts)
+    assert order == order[::-1]
+    assert {label: order.count(label) for label in counts} == counts
+    middle = (len(order) - 1) / 2
+    for label in counts:
+        assert centre(order, label) == middle
+
+
+def test_centroid_order_puts_the_odd_count_in_the_middle():
+    assert mirror.centroid_order({"a": 1, "b": 4}) == ["b", "b", "a", "b", "b"]
+    assert mirror.centroid_order({"a": 4, "b": 1}) == ["a", "a", "b", "a", "a"]
+    assert mirror.centroid_order({"b": 4, "a": 1}) == mirror.centroid_order({"a": 1, "b": 4})
+
+
+@pytest.mark.parametrize("counts", [{"a": 1, "b": 3}, {"a": 3, "b": 5, "c": 2}, {"a": 1, "b": 1, "c": 1}])
+def test_centroid_order_with_two_odd_counts_fails(counts):
+    with pytest.raises(ValueError, match="odd"):
+        mirror.centroid_order(counts)
+
+
+def test_mirror_needs_a_net_for_every_branch():
+    with pytest.raises(ValueError, match="one net"):
+        mirror.mirror(common.new_layout(), "m", "nfet", 1.0, 2.0, (1, 4), ("ref",), "vss")
+
+
+# rows
+
+def test_interdigitated_shares_drains_between_sources():
+    stripes, gates = row.interdigitated(["a", "b", "b", "a"])
+    assert stripes == ["source", "a", "source", "b", "source", "b", "source", "a", "source"]
+    assert gates == ["a", "a", "b", "b", "b", "b", "a", "a"]
+    assert len(stripes) == len(gates) + 1
+
+
+def test_dummies_share_the_diffusion_when_the_source_is_the_rail():
+    stripes, gates = ["vss", "out", "vss"], ["g", "g"]
+    segments = row.with_dummies(stripes, gates, "vss", "vss", dummies=2)
+    assert segments == [(["vss", "vss", "vss", "out", "vss", "vss", "vss"], ["vss", "vss", "g", "g", "vss", "vss"])]
+
+
+def test_dummies_stand_apart_when_the_source_is_not_the_rail():
+    stripes, gates = ["tail", "out", "tail"], ["g", "g"]
+    segments = row.with_dummies(stripes, gates, "vss", "tail")
+    assert segments == [(["vss", "vss"], ["vss"]), (stripes, gates), (["vss", "vss"], ["vss"])]
+    for dummy_stripes, dummy_gates in (segments[0], segments[2]):
+        assert set(dummy_stripes) | set(dummy_gates) == {"vss"}
+
+
+def test_no_dummies_leaves_the_row_alone():
+    assert row.with_dummies(["s", "d", "s"], ["g", "g"], "vss", "s", dummies=0) == [(["s", "d", "s"], ["g", "g"])]
+
+
+def test_row_with_wrong_stripe_count_fails():
+    with pytest.raises(ValueError, match="stripe nets"):
+        row.build(common.new_layout(), "r", "nfet", 1.0, 1.0, [(["s", "d"], ["g", "g"])], "s")
+
+
+def test_pair_style_and_unit_count_are_checked():
+    nets = ({"a": "inp", "b": "inn"}, {"a": "outn", "b": "outp"})
+    with pytest.raises(ValueError, match="even number"):
+        pair.pair(common.new_layout(), "p", "nfet", 1.0, 1.0, 3, *nets, "tail", "vss")
+    with pytest.raises(ValueError, match="unknown pair style"):
+        pair.pair(common.new_layout(), "p", "nfet", 1.0, 1.0, 2, *nets, "tail", "vss", style="spiral")
+
+
+# grid
+
+@pytest.mark.parametrize("value, expected", [(0.0, 0), (0.0024, 0), (0.0026, 5), (0.0049, 5), (0.0076, 10),
+                                             (1.2346, 1235), (-0.0076, -10), (-1.2346, -1235)])
+def test_dbu_lands_on_the_grid(value, expected):
+    assert route.dbu(value) == expected
+    assert route.dbu(value) % round(tech.GRID / tech.DBU) == 0
+
+
+def test_snap_returns_um_on_the_grid():
+    assert route.snap(0.0026) == pytest.approx(0.005)
+    assert route.snap(1.2346) == pytest.approx(1.235)
+    assert route.snap(0.3) == pytest.approx(0.3)
+
+
+def test_box_orders_its_corners():
+    assert route.box(1.0, 2.0, 0.0, 0.5) == route.box(0.0, 0.5, 1.0, 2.0)
+
+
+# devices
+
+@pytest.mark.parametrize("kind, w, l, nf", [
+    ("nokit", 1.0, 1.0, 1),
+    ("nfet", 0.41, 1.0, 1),
+    ("pfet", 1.0, 0.49, 1),
+    ("nfet", 1.0, 1.0, 0),
+])
+def test_load_refuses_bad_kind_and_sizes(kind, w, l, nf):
+    with pytest.raises(ValueError):
+        devices.load(common.new_layout(), kind, w, l, nf)
+
+
+def test_load_without_a_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        devices.magic_rc()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="Magic set-up"):
+        devices.load(common.new_layout(), "nfet", 0.5, 0.6, 1)
+
+
+@needs_magic
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_load_at_the_minimum_size(kind):
+    device = devices.load(common.new_layout(), kind, devices.MIN_W, devices.MIN_L, 2)
+    assert len(device.stripes) == 3
+    assert len(device.gates) == 2
+    assert device.diff.height() == route.dbu(devices.MIN_W)
+
+
+@needs_magic
+def test_row_with_source_on_no_stripe_fails():
+    with pytest.raises(ValueError, match="source net"):
+        row.build(common.new_layout(), "r", "nfet", 1.0, 1.0, [(["d", "d"], ["g"])], "s")
+
+
+# a built cell
+
+@needs_magic
+def test_built_device_cell_passes_the_guard_ring_check(tmp_path, capsys):
+    primitives.build(["prim_device_n_small"], folder=str(tmp_path))
+    code = guardring.main([str(tmp_path / "prim_device_n_small.gds")])
+    assert code == 0
+    assert capsys.readouterr().out.strip() == "guardring: PASS 2 gates guarded in prim_device_n_small"
+
+
+# mirror bench
+
+def run_mirror_bench(folder, gain, cell="prim_mirror_n4_large"):
+    """Run the bench deck on a stand-in mirror whose output is gain times the diode current."""
+    standin = f""".subckt {cell} ref out vss
+vdiode ref vss 0.9
+fout out vss vdiode {gain}
+.ends
+"""
+    title, *body = (ROOT / "benches/mirror/mirror.sp").read_text().splitlines()
+    deck = folder / "run.sp"
+    deck.write_text("\n".join([title, ".param vdd=3.3", standin, *body]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def mirror_limit():
+    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
+    return next(row["max"] for row in config["spec"] if row["figure"] == "mirror.ratio_error_pct")
+
+
+@needs_ngspice
+@pytest.mark.parametrize("gain, signed", [(3.96, -1.0), (4.04, 1.0), (4.0, 0.0)])
+def test_mirror_bench_prints_magnitude_and_sign(tmp_path, gain, signed):
+    code, figures = run_mirror_bench(tmp_path, gain)
+    assert code == 0
+    assert figures["ratio_error_signed_pct"] == pytest.approx(signed, abs=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("gain", [3.9596, 4.0404])
+def test_mirror_bench_just_past_the_limit(tmp_path, gain):
+    code, figures = run_mirror_bench(tmp_path, gain)
+    assert code == 0
+    assert 1.0 < figures["ratio_error_pct"] / mirror_limit() < 1.02
+
+
+@needs_ngspice
+def test_mirror_bench_with_open_output_reads_full_error(tmp_path):
+    code, figures = run_mirror_bench(tmp_path, 0)
+    assert figures["ratio_error_pct"] == pytest.approx(100.0)
+
+
+@needs_ngspice
+def test_mirror_bench_without_its_cell_fails(tmp_path):
+    code, figures = run_mirror_bench(tmp_path, 4.0, cell="prim_mirror_nokit")
+    assert code != 0
+    assert "ratio_error_pct" not in figures
