@@ -17,7 +17,7 @@ netlists: $(SCHEMATICS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
 	test -s $@
 
 signoff:

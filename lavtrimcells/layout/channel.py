@@ -41,3 +41,28 @@ def route_nets(cell, terminals, right, order=None):
             route.via(cell, x, y, "met3", "met4", horizontal=True)
         spines[net] = (x, low, high)
     return spines
+
+
+def stack(top, groups, gap=3.0, x=0.0):
+    """Place groups bottom to top with their left edges at x; returns their left terminals.
+
+    Each group's rail is tied up to met3 at the bottom-left corner of its ring,
+    below every signal track of the group.
+    """
+    terminals = {}
+    y = 0.0
+    for group in groups:
+        x1, y1, x2, y2 = group.bbox
+        dx, dy = x - x1, y - y1
+        route.place(top, group.cell, dx, dy)
+        for net, points in group.terminals.items():
+            if net == group.rail:
+                ox1, oy1, _, _ = group.ring.outer
+                point = (ox1 + 0.145 + dx, oy1 + 0.145 + dy)
+                route.via(top, point[0], point[1], "met1", "met3", horizontal=True)
+                terminals.setdefault(net, []).append(point)
+                continue
+            left = min(px for px, _ in points)
+            terminals.setdefault(net, []).extend((px + dx, py + dy) for px, py in points if px == left)
+        y += (y2 - y1) + gap
+    return terminals
