@@ -3,9 +3,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = asdm_comparator
 CONFIGS = primitives asdm
 
-.PHONY: all build layouts netlists signoff test clean
+.PHONY: all build layouts netlists checks signoff test clean
 
-all: build signoff
+all: build checks signoff
 
 build: layouts netlists
 
@@ -19,6 +19,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
 	test -s $@
+
+checks:
+	set -e; for gds in build/gds/*.gds; do $(PYTHON) -m lavtrimcells.checks.guardring $$gds; done
 
 signoff:
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
