@@ -35,7 +35,7 @@ def tail_bias(layout):
     names = {"a": ("ibias", "ibias"), "b": ("tail", "ibias")}
     block = group.new(layout, "asdm_comparator_bias", "nfet", "vss")
     rows = []
-    for index, pattern in enumerate((["b"] * 5 + ["a"] + ["b"] * 5, ["b"] * 12)):
+    for index, pattern in enumerate((["b"] * 5 + ["a"] + ["b"] * 5, ["b"] * 12, ["b"] * 11)):
         stripes, gates = units(pattern, names, "vss")
         segments = row.with_dummies(stripes, gates, "vss", "vss")
         rows.append((row.build(layout, f"asdm_comparator_bias_row{index}", "nfet", 1.0, 2.0, segments, "vss"), "vss"))
@@ -44,7 +44,7 @@ def tail_bias(layout):
 
 
 def input_pair(layout):
-    return pair.pair(layout, "asdm_comparator_pair", "nfet", 5.0, 1.0, 2, {"a": "inp", "b": "inn"},
+    return pair.pair(layout, "asdm_comparator_pair", "nfet", 3.75, 1.0, 4, {"a": "inp", "b": "inn"},
                      {"a": "loadp", "b": "loadn"}, "tail", "vss")
 
 
@@ -80,19 +80,23 @@ def pmos_logic(layout):
 def loads(layout):
     """dc and cc loads of both sides, two rows in point symmetry."""
     names = {"a": ("loadp", "loadp"), "b": ("loadp", "loadn"), "c": ("loadn", "loadp"), "d": ("loadn", "loadn")}
-    patterns = (list("abcd") * 5 + list("abc"), list("dcba") * 5 + list("dcb"))
+    patterns = (list("abcd") * 9 + list("abc"), list("dcba") * 9 + list("dcb"))
     block = group.new(layout, "asdm_comparator_loads", "pfet", "vdd")
     rows = []
     for index, pattern in enumerate(patterns):
         stripes, gates = units(pattern, names, "vdd")
         segments = row.with_dummies(stripes, gates, "vdd", "vdd")
-        rows.append((row.build(layout, f"asdm_comparator_loads_row{index}", "pfet", 0.75, 0.5, segments, "vdd"), "vdd"))
+        rows.append((row.build(layout, f"asdm_comparator_loads_row{index}", "pfet", 0.45, 0.65, segments, "vdd"), "vdd"))
     block.stack(rows)
     return block.finish()
 
 
 def trim_fingers(layout):
-    """Switched cc fingers: bit k has 2**k fingers a side; bit 0 is a lone finger a side."""
+    """Switched cc fingers: bit k has 2**k fingers a side; bit 0 is a lone finger a side.
+
+    Two groups of four rows, so that every finger lies within the latch-up
+    distance of the ring.
+    """
     names = {}
     for bit in range(BITS):
         names[f"p{bit}"] = ("loadp", f"gatep{bit}")
@@ -102,22 +106,22 @@ def trim_fingers(layout):
         half = [f"p{bit}", f"n{bit}"] * (count // 2)
         return half + [label[0] == "p" and f"n{bit}" or f"p{bit}" for label in half]
 
-    patterns = [
-        [f"p6", f"n6"] * 16,
-        [f"n6", f"p6"] * 16,
-        mixed(5, 16),
-        mixed(4, 8) + mixed(3, 4) + mixed(2, 2) + ["p1", "n1"],
-    ]
-    block = group.new(layout, "asdm_comparator_trim", "pfet", "vdd")
-    rows = []
-    for index, pattern in enumerate(patterns):
-        stripes, gates = units(pattern, names, "vdd")
-        segments = row.with_dummies(stripes, gates, "vdd", "vdd")
-        if index == len(patterns) - 1:
-            segments += [(["vdd", "loadp"], ["gatep0"]), (["vdd", "loadn"], ["gaten0"])]
-        rows.append((row.build(layout, f"asdm_comparator_trim_row{index}", "pfet", 0.45, 1.25, segments, "vdd"), "vdd"))
-    block.stack(rows)
-    return block.finish()
+    upper = [["p6", "n6"] * 8, ["n6", "p6"] * 8, ["p6", "n6"] * 8, ["n6", "p6"] * 8]
+    lower = [mixed(5, 8), mixed(5, 8), mixed(4, 8), mixed(3, 4) + mixed(2, 2) + ["p1", "n1"]]
+    blocks = []
+    for name, patterns in (("msb", upper), ("lsb", lower)):
+        block = group.new(layout, f"asdm_comparator_trim_{name}", "pfet", "vdd")
+        rows = []
+        for index, pattern in enumerate(patterns):
+            stripes, gates = units(pattern, names, "vdd")
+            segments = row.with_dummies(stripes, gates, "vdd", "vdd")
+            if name == "lsb" and index == len(patterns) - 1:
+                segments += [(["vdd", "loadp"], ["gatep0"]), (["vdd", "loadn"], ["gaten0"])]
+            rows.append((row.build(layout, f"asdm_comparator_trim_{name}_row{index}", "pfet", 0.45, 1.75,
+                                   segments, "vdd"), "vdd"))
+        block.stack(rows)
+        blocks.append(block.finish())
+    return blocks
 
 
 def trim_switches(layout):
@@ -135,7 +139,7 @@ def build(folder="build/gds"):
     layout = common.new_layout()
     top = layout.create_cell("asdm_comparator")
     groups = [tail_bias(layout), input_pair(layout), nmos_logic(layout),
-              pmos_logic(layout), trim_switches(layout), trim_fingers(layout), loads(layout)]
+              pmos_logic(layout), trim_switches(layout), *trim_fingers(layout), loads(layout)]
     terminals = channel.stack(top, groups)
     order = PORTS + sorted(net for net in terminals if net not in PORTS)
     spines = channel.route_nets(top, terminals, -0.5, [net for net in order if net in terminals])
