@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import os
 from pathlib import Path
 
@@ -411,3 +410,47 @@ def test_window_counts_a_crossing_only_past_its_settling_part():
     span = bench.Window(1e-3, 2e-3, settle=0.1e-3)
     assert span.holds(1.1e-3) and span.holds(2e-3)
     assert not span.holds(1.099e-3) and not span.holds(2.001e-3)
+
+
+def test_repeat_just_within_its_limit_passes():
+    bench = load_bench()
+    bench.check_repeat(24, (5.0019e-3, -5.0e-3), 5.0e-3, -5.0e-3)
+
+
+@pytest.mark.parametrize("repeated", [(5.0021e-3, -5.0e-3), (5.0e-3, -4.9979e-3)])
+def test_repeat_just_past_its_limit_fails(repeated):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError, match="do not hold one circuit"):
+        bench.check_repeat(24, repeated, 5.0e-3, -5.0e-3)
+
+
+def test_zero_input_held_on_both_branches_passes():
+    load_bench().check_branches([False, True], 5e-3, -5e-3)
+
+
+def test_zero_input_held_on_one_branch_only_fails():
+    bench = load_bench()
+    with pytest.raises(bench.BenchError, match="same state"):
+        bench.check_branches([True, True], 5e-3, -5e-3)
+
+
+def test_zero_input_outside_the_window_may_hold_one_branch():
+    bench = load_bench()
+    bench.check_branches([True, True], 8e-3, 2e-3)
+    bench.check_branches([False, False], 10e-6, -9e-6)
+
+
+def test_mismatch_sample_prints_a_note_and_no_figure(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 1\n"))
+    environment["SIGNOFF_SEED"] = "3"
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0
+    assert "mismatch sample 3 not measured" in out
+    assert " = " not in out
+
+
+def test_nominal_run_has_an_empty_seed(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 1\n"))
+    environment["SIGNOFF_SEED"] = ""
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1

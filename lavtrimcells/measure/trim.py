@@ -93,6 +93,7 @@ def trip_point(scale, vin, vout, level, rising):
     """
     scale, found = scale_and_traces(scale, vin=vin, vout=vout)
     vin, vout = found["vin"], found["vout"]
+    level = number("level", level)
     steps = np.diff(vin)
     if np.any(steps < 0) if rising else np.any(steps > 0):
         raise MeasureError(f"the sweep input does not only {'rise' if rising else 'fall'}")
