@@ -77,51 +77,56 @@ def pmos_logic(layout):
     return block.finish()
 
 
-def loads(layout):
-    """dc and cc loads of both sides, two rows in point symmetry."""
-    names = {"a": ("loadp", "loadp"), "b": ("loadp", "loadn"), "c": ("loadn", "loadp"), "d": ("loadn", "loadn")}
-    patterns = (list("abcd") * 9 + list("abc"), list("dcba") * 9 + list("dcb"))
-    block = group.new(layout, "asdm_comparator_loads", "pfet", "vdd")
+def interleave(first, first_count, second, second_count):
+    """Two labels spread evenly along a row."""
+    total = first_count + second_count
+    labels = []
+    for index in range(total):
+        share = round((index + 1) * first_count / total) - round(index * first_count / total)
+        labels.append(first if share else second)
+    return labels
+
+
+def side_rows(layout, name, patterns, names, w, l, extra=None):
+    """A group of single-side rows; each row carries one load node only."""
+    block = group.new(layout, name, "pfet", "vdd")
     rows = []
     for index, pattern in enumerate(patterns):
         stripes, gates = units(pattern, names, "vdd")
         segments = row.with_dummies(stripes, gates, "vdd", "vdd")
-        rows.append((row.build(layout, f"asdm_comparator_loads_row{index}", "pfet", 0.45, 0.65, segments, "vdd"), "vdd"))
+        segments += (extra or {}).get(index, [])
+        rows.append((row.build(layout, f"{name}_row{index}", "pfet", w, l, segments, "vdd", shield="vdd"), "vdd"))
     block.stack(rows)
     return block.finish()
+
+
+def loads(layout):
+    """dc and cc loads: rows of one side each, ordered p n n p."""
+    names = {"a": ("loadp", "loadp"), "b": ("loadp", "loadn"), "c": ("loadn", "loadp"), "d": ("loadn", "loadn")}
+    patterns = [interleave("a", 10, "b", 10), interleave("d", 10, "c", 10),
+                interleave("d", 9, "c", 10), interleave("a", 9, "b", 10)]
+    return side_rows(layout, "asdm_comparator_loads", patterns, names, 0.45, 0.65)
 
 
 def trim_fingers(layout):
     """Switched cc fingers: bit k has 2**k fingers a side; bit 0 is a lone finger a side.
 
-    Two groups of four rows, so that every finger lies within the latch-up
-    distance of the ring.
+    Each row holds one side, so that each row carries one load node. Two groups
+    of four rows keep every finger within the latch-up distance of a ring.
     """
     names = {}
     for bit in range(BITS):
         names[f"p{bit}"] = ("loadp", f"gatep{bit}")
         names[f"n{bit}"] = ("loadn", f"gaten{bit}")
 
-    def mixed(bit, count):
-        half = [f"p{bit}", f"n{bit}"] * (count // 2)
-        return half + [label[0] == "p" and f"n{bit}" or f"p{bit}" for label in half]
+    def low(side):
+        return [f"{side}4"] * 4 + [f"{side}3"] * 2 + [f"{side}1", f"{side}2", f"{side}2"] + [f"{side}3"] * 2 + [f"{side}4"] * 4
 
-    upper = [["p6", "n6"] * 8, ["n6", "p6"] * 8, ["p6", "n6"] * 8, ["n6", "p6"] * 8]
-    lower = [mixed(5, 8), mixed(5, 8), mixed(4, 8), mixed(3, 4) + mixed(2, 2) + ["p1", "n1"]]
-    blocks = []
-    for name, patterns in (("msb", upper), ("lsb", lower)):
-        block = group.new(layout, f"asdm_comparator_trim_{name}", "pfet", "vdd")
-        rows = []
-        for index, pattern in enumerate(patterns):
-            stripes, gates = units(pattern, names, "vdd")
-            segments = row.with_dummies(stripes, gates, "vdd", "vdd")
-            if name == "lsb" and index == len(patterns) - 1:
-                segments += [(["vdd", "loadp"], ["gatep0"]), (["vdd", "loadn"], ["gaten0"])]
-            rows.append((row.build(layout, f"asdm_comparator_trim_{name}_row{index}", "pfet", 0.45, 1.75,
-                                   segments, "vdd"), "vdd"))
-        block.stack(rows)
-        blocks.append(block.finish())
-    return blocks
+    upper = [["p6"] * 16, ["n6"] * 16, ["n6"] * 16, ["p6"] * 16]
+    lower = [["p5"] * 16, low("n"), low("p"), ["n5"] * 16]
+    singles = {1: [(["vdd", "loadn"], ["gaten0"])], 2: [(["vdd", "loadp"], ["gatep0"])]}
+    return [side_rows(layout, "asdm_comparator_trim_msb", upper, names, 0.45, 1.75),
+            side_rows(layout, "asdm_comparator_trim_lsb", lower, names, 0.45, 1.75, singles)]
 
 
 def trim_switches(layout):
@@ -138,10 +143,14 @@ def trim_switches(layout):
 def build(folder="build/gds"):
     layout = common.new_layout()
     top = layout.create_cell("asdm_comparator")
-    groups = [tail_bias(layout), input_pair(layout), nmos_logic(layout),
-              pmos_logic(layout), trim_switches(layout), *trim_fingers(layout), loads(layout)]
+    # the groups on the load nodes are stacked together to keep their spines short
+    trim_msb, trim_lsb = trim_fingers(layout)
+    groups = [tail_bias(layout), nmos_logic(layout), pmos_logic(layout), trim_switches(layout),
+              input_pair(layout), loads(layout), trim_lsb, trim_msb]
     terminals = channel.stack(top, groups)
-    order = PORTS + sorted(net for net in terminals if net not in PORTS)
+    # the two load nodes sit at the ends of the inner spines, away from each other
+    inner = sorted(net for net in terminals if net not in PORTS + ["loadp", "loadn"])
+    order = PORTS + ["loadp"] + inner + ["loadn"]
     spines = channel.route_nets(top, terminals, -0.5, [net for net in order if net in terminals])
     missing = [port for port in PORTS if port not in spines]
     if missing:

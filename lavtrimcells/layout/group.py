@@ -1,6 +1,6 @@
 """Rows of one device kind inside one guard ring, with their nets brought out.
 
-Every track of a signal net is carried on met3 through the ring to both sides.
+Every track of a signal net is carried on met3 through the left side of the ring.
 Nets on more than one track are joined by a met2 column on the left, outside
 the ring. Rail nets (the ring's own) are tied to the ring where the track meets it.
 """
@@ -80,10 +80,10 @@ class Group:
             right = placed.x + r.right + 0.45
             route.rect(self.cell, "met1", left, placed.y + by1, right, placed.y + by2)
             route.via(self.cell, left, y, "met1", "met3")
-            route.via(self.cell, right, y, "met1", "met3")
 
         # rails: tie at the ring, signals: out through it
         by_net = {}
+        ends = {}
         for net, y, left, right in tracks:
             if net == self.rail:
                 route.hwire(self.cell, "met3", ring_left, ring_right, y, row.TRACK_WIDTH)
@@ -91,14 +91,14 @@ class Group:
                 route.via(self.cell, ring_right, y, "met1", "met3", horizontal=True)
                 continue
             by_net.setdefault(net, []).append(y)
+            ends[(net, y)] = right
 
         columns = [net for net, ys in by_net.items() if len(ys) > 1]
         outer_left = ring.outer[0] - EXIT - len(columns) * COLUMN_PITCH
-        outer_right = ring.outer[2] + EXIT
         for net, ys in by_net.items():
             for y in ys:
-                route.hwire(self.cell, "met3", outer_left, outer_right, y, row.TRACK_WIDTH)
-            self.terminals[net] = [(outer_left, y) for y in ys] + [(outer_right, y) for y in ys]
+                route.hwire(self.cell, "met3", outer_left, ends[(net, y)], y, row.TRACK_WIDTH)
+            self.terminals[net] = [(outer_left, y) for y in ys]
         for index, net in enumerate(columns):
             x = ring.outer[0] - EXIT - index * COLUMN_PITCH - 0.2
             ys = by_net[net]
@@ -106,7 +106,7 @@ class Group:
                 route.via(self.cell, x, y, "met2", "met3", horizontal=True)
             route.vwire(self.cell, "met2", x, min(ys), max(ys), row.STUB)
         self.terminals[self.rail] = ring.outer
-        self.bbox = (min(outer_left, ring.well[0]), ring.well[1], max(outer_right, ring.well[2]), ring.well[3])
+        self.bbox = (min(outer_left, ring.well[0]), ring.well[1], ring.well[2], ring.well[3])
         return self
 
 
