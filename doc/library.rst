@@ -59,6 +59,11 @@ row and is reached by a met2 stub and a via stack. A net that is both a drain
 and a gate (a diode) has one track of each. ``Row.tracks`` maps
 ``("drain", net)`` and ``("gate", net)`` to the height of the track.
 
+With ``shield`` set to the rail, a rail track is drawn between every two
+signal tracks, at twice the pitch, so that neighbouring signals couple to the
+rail and not to each other. The comparator's load nodes use it, because
+coupling between them acts twice over while the latch regenerates.
+
 Two helpers write the segments:
 
 .. list-table::
@@ -92,13 +97,25 @@ and ``Group.add(row, x, y, source)`` places one row anywhere.
 * A source bar of the rail is run to the ring on met1. Any other source bar
   goes up to met3 at both ends of its row.
 * A rail track is tied to the ring where it meets it.
-* Every signal track is carried on met3 through the ring to at least 0.6 um
-  past it on both sides. A net on more than one track is joined by a met2
+* Every signal track is carried on met3 through the left side of the ring to
+  at least 0.6 um past it. A net on more than one track is joined by a met2
   column on the left, outside the ring.
 
-``Group.terminals`` maps each signal net to the (x, y) ends of its met3
+``Group.terminals`` maps each signal net to the (x, y) left ends of its met3
 tracks and the rail to the ring's outer box. ``guard.ring(cell, region, kind)``
 draws a ring alone.
+
+Channels
+--------
+
+A block is a column of groups with a routing channel on its left.
+``channel.stack(top, groups, gap=3.0)`` places the groups bottom to top with
+their left edges aligned, ties each group's rail up to met3 at the bottom-left
+corner of its ring, and returns the left terminals of every net.
+``channel.route_nets(top, terminals, right, order)`` draws one met4 spine for
+each net, left of ``right`` in the given order at 0.74 um pitch, and runs each
+terminal's met3 stub left to its spine. Two groups must not share a terminal
+height, which stacking ensures. The block labels its ports on the spines.
 
 Pairs
 -----

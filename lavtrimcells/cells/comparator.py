@@ -6,6 +6,9 @@ from ..layout import channel, group, pair, route, row
 from . import common
 
 BITS = 7
+# track pitch on the load nodes, wide to keep their coupling low
+SPREAD = 1.5
+
 PORTS = ["vdd", "vss", "inp", "inn", "ibias"] + [f"trim[{bit}]" for bit in range(BITS - 1, -1, -1)] + ["outp", "outn"]
 
 
@@ -95,7 +98,7 @@ def side_rows(layout, name, patterns, names, w, l, extra=None):
         stripes, gates = units(pattern, names, "vdd")
         segments = row.with_dummies(stripes, gates, "vdd", "vdd")
         segments += (extra or {}).get(index, [])
-        rows.append((row.build(layout, f"{name}_row{index}", "pfet", w, l, segments, "vdd", shield="vdd"), "vdd"))
+        rows.append((row.build(layout, f"{name}_row{index}", "pfet", w, l, segments, "vdd", pitch=SPREAD), "vdd"))
     block.stack(rows)
     return block.finish()
 
@@ -125,8 +128,8 @@ def trim_fingers(layout):
     upper = [["p6"] * 16, ["n6"] * 16, ["n6"] * 16, ["p6"] * 16]
     lower = [["p5"] * 16, low("n"), low("p"), ["n5"] * 16]
     singles = {1: [(["vdd", "loadn"], ["gaten0"])], 2: [(["vdd", "loadp"], ["gatep0"])]}
-    return [side_rows(layout, "asdm_comparator_trim_msb", upper, names, 0.45, 1.75),
-            side_rows(layout, "asdm_comparator_trim_lsb", lower, names, 0.45, 1.75, singles)]
+    return [side_rows(layout, "asdm_comparator_trim_msb", upper, names, 0.45, 1.4),
+            side_rows(layout, "asdm_comparator_trim_lsb", lower, names, 0.45, 1.4, singles)]
 
 
 def trim_switches(layout):

@@ -36,12 +36,12 @@ def _um(value):
 SEGMENT_GAP = 0.5
 
 
-def build(layout, name, kind, w, l, segments, source_net, shield=None):
+def build(layout, name, kind, w, l, segments, source_net, shield=None, pitch=TRACK_PITCH):
     """Draw the row as a new cell from segments of (stripe nets, gate nets), left to right.
 
     With shield set to a rail net, a track of that net is drawn between every
     two signal tracks, so that neighbouring signals couple to the rail and not
-    to each other.
+    to each other. A wider pitch lowers the coupling between tracks instead.
 
     Each segment is one device in its own diffusion. The Row's tracks map
     ("drain", net) and ("gate", net) to the y of a met3 track that runs the
@@ -89,12 +89,12 @@ def build(layout, name, kind, w, l, segments, source_net, shield=None):
     tracks = {}
     step = 2 if shield else 1
     for index, net in enumerate(drain_nets):
-        y = bar_bottom - 0.6 - index * step * TRACK_PITCH
+        y = bar_bottom - 0.6 - index * step * pitch
         route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
         tracks[("drain", net)] = y
         if shield and index < len(drain_nets) - 1:
-            route.hwire(cell, "met3", left, right, y - TRACK_PITCH, TRACK_WIDTH)
-            tracks[(f"shield_drain{index}", shield)] = y - TRACK_PITCH
+            route.hwire(cell, "met3", left, right, y - pitch, TRACK_WIDTH)
+            tracks[(f"shield_drain{index}", shield)] = y - pitch
     for device, offset, stripe_nets, _ in placed:
         for stripe, net in zip(device.stripes, stripe_nets):
             if net == source_net:
@@ -114,12 +114,12 @@ def build(layout, name, kind, w, l, segments, source_net, shield=None):
     pad_top = max(_um(pad.top) for device, *_ in placed for pad in device.gates)
     pad_middle = route.snap((_um(first.gates[0].bottom) + _um(first.gates[0].top)) / 2)
     for index, net in enumerate(gate_order):
-        y = pad_top + 0.45 + index * step * TRACK_PITCH
+        y = pad_top + 0.45 + index * step * pitch
         route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
         tracks[("gate", net)] = y
         if shield and index < len(gate_order) - 1:
-            route.hwire(cell, "met3", left, right, y + TRACK_PITCH, TRACK_WIDTH)
-            tracks[(f"shield_gate{index}", shield)] = y + TRACK_PITCH
+            route.hwire(cell, "met3", left, right, y + pitch, TRACK_WIDTH)
+            tracks[(f"shield_gate{index}", shield)] = y + pitch
     for device, offset, _, gate_nets in placed:
         for pad, net in zip(device.gates, gate_nets):
             x = offset + _um(pad.left + pad.right) / 2
