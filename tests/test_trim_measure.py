@@ -1,3 +1,4 @@
+import csv
 import importlib.util
 import os
 from pathlib import Path
@@ -10,9 +11,12 @@ from lavtrimcells.measure.trim import (
     MeasureError,
     edges,
     hysteresis,
+    lag_corrected,
+    lag_ratio,
     mean_over,
     nearest_code,
     ramp_response,
+    spline,
     static_lag,
     trip_point,
 )
@@ -260,6 +264,74 @@ def test_static_lag_needs_the_faster_rate_first():
         static_lag(1e-3, 1.1e-3, 300, 300)
 
 
+def test_lag_ratio():
+    assert lag_ratio(3e-3, 1e-3, 0.7e-3) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("coarse", [1e-3, 0.999e-3])
+def test_lag_ratio_needs_the_coarse_crossing_later(coarse):
+    with pytest.raises(MeasureError, match="not later than the medium"):
+        lag_ratio(coarse, 1e-3, 0.7e-3)
+
+
+def test_lag_corrected_inverts_the_ratio():
+    assert lag_corrected(3e-3, 1e-3, 0.15) == pytest.approx(0.7e-3)
+    assert lag_corrected(3e-3, 1e-3, 0.0) == 1e-3
+
+
+def test_lag_corrected_with_a_negative_ratio_fails():
+    with pytest.raises(MeasureError, match="negative"):
+        lag_corrected(3e-3, 1e-3, -1e-9)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ((None, 1e-3, 0.1), "coarse crossing is missing"),
+    ((3e-3, "x", 0.1), "medium crossing is not a number"),
+    ((3e-3, 1e-3, float("nan")), "lag ratio is not finite"),
+])
+def test_garbled_lag_input_fails(arguments, words):
+    with pytest.raises(MeasureError, match=words):
+        lag_corrected(*arguments)
+
+
+def test_spline_passes_through_its_knots_and_keeps_a_line():
+    knots = [0.0, 1.0, 3.0, 7.0]
+    assert spline(knots, [1.0, 2.0, 5.0, 4.0], knots) == pytest.approx([1.0, 2.0, 5.0, 4.0])
+    assert spline(knots, [2 * knot + 1 for knot in knots], [0.5, 2.0, 6.9]) == pytest.approx([2.0, 5.0, 14.8])
+
+
+def test_spline_follows_a_smooth_curve():
+    knots = np.array([0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127], dtype=float)
+    curve = lambda code: np.sqrt(code + 3.0)
+    points = np.arange(128.0)
+    assert np.abs(spline(knots, curve(knots), points) - curve(points)).max() < 1e-3
+
+
+def test_spline_at_its_end_knot_passes_and_just_past_it_fails():
+    assert spline([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], [2.0])[0] == pytest.approx(4.0)
+    with pytest.raises(MeasureError, match="outside the knots"):
+        spline([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], [2.000001])
+    with pytest.raises(MeasureError, match="outside the knots"):
+        spline([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], [-0.000001])
+
+
+@pytest.mark.parametrize("knots", [[0.0, 2.0, 1.0], [0.0, 1.0, 1.0], [2.0, 1.0, 0.0]])
+def test_spline_with_knots_out_of_order_fails(knots):
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        spline(knots, [0.0, 1.0, 2.0], [0.5])
+
+
+@pytest.mark.parametrize("knots, values, words", [
+    ([0.0], [1.0], "1 points, at least 2"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "2 points against 3"),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], "not finite"),
+    ([0.0, 1.0, 2.0], None, "values is missing"),
+])
+def test_garbled_spline_input_fails(knots, values, words):
+    with pytest.raises(MeasureError, match=words):
+        spline(knots, values, [0.5])
+
+
 # ngspice output
 
 def test_columns_are_read():
@@ -384,32 +456,122 @@ def test_figures_are_printed_as_name_equals_number():
     assert bench.figure_line("h_near5_mv", 4.98765432) == "h_near5_mv = 4.98765"
 
 
-def test_prediction_of_the_codes_between_anchors():
+def test_prediction_of_the_codes_between_the_measured_ones():
     bench = load_bench()
-    level = lambda code: 1e-3 + 0.25e-3 * code - 0.4e-6 * code ** 2
-    known = {code: level(code) for code in bench.ANCHORS}
-    others = [code for code in bench.CODES if code not in bench.ANCHORS]
-    predicted = bench.predictions(known, others)
+    level = lambda code: 0.3e-3 + 0.25e-3 * code - 0.4e-6 * code ** 2
+    measured = bench.FINE_CODES + bench.MEDIUM_CODES
+    others = [code for code in bench.CODES if code not in measured]
+    predicted = bench.predictions({code: level(code) for code in measured}, others)
+    assert sorted(predicted) == others
     assert max(abs(predicted[code] - level(code)) for code in others) < 5e-6
 
 
-def test_stimulus_crosses_its_window_slowly():
+def test_prediction_needs_the_end_codes():
     bench = load_bench()
-    trip = bench.Trip(5, rising=False, stage=3, start=-20e-3, predicted=4e-3)
-    pairs, span = bench.stimulus(trip, bench.FINE)
+    known = {code: 1e-3 * code for code in range(1, 127)}
+    with pytest.raises(MeasureError, match="outside the knots"):
+        bench.predictions(known, [0])
+
+
+def test_stimulus_approaches_fast_and_crosses_at_the_pass_rate():
+    bench = load_bench()
+    trip = bench.Trip(5, rising=False, start=-20e-3, crossings={"locate": 12e-3, "coarse": 6e-3, "medium": 4.2e-3})
+    begin = bench.entry(trip, bench.FINE)
+    pairs = bench.stimulus(trip, bench.FINE, begin)
     times = [time for time, _ in pairs]
     levels = [-level for _, level in pairs]
     assert times == sorted(times) and levels == sorted(levels)
-    assert span.low == pytest.approx(4e-3 - 60e-6) and span.high == pytest.approx(4e-3 + 40e-6)
-    slow = [(b[1] - a[1]) / (b[0] - a[0]) for a, b in zip(pairs, pairs[1:])]
-    assert -bench.FINE.rate in [pytest.approx(rate) for rate in slow]
+    assert levels[1] == pytest.approx(begin) and levels[2] == pytest.approx(4.2e-3 + bench.SPREAD)
+    rates = [(a[1] - b[1]) / (b[0] - a[0]) for a, b in zip(pairs, pairs[1:])]
+    assert rates == [pytest.approx(bench.APPROACH), pytest.approx(bench.FINE.rate), pytest.approx(bench.APPROACH)]
 
 
-def test_window_counts_a_crossing_only_past_its_settling_part():
+def test_entry_lies_a_margin_of_fold_lags_before_the_last_crossing():
     bench = load_bench()
-    span = bench.Window(1e-3, 2e-3, settle=0.1e-3)
-    assert span.holds(1.1e-3) and span.holds(2e-3)
-    assert not span.holds(1.099e-3) and not span.holds(2.001e-3)
+    trip = bench.Trip(5, rising=True, start=-60e-3, crossings={"locate": 12e-3, "coarse": 6e-3, "medium": 4.2e-3})
+    medium_lag = (6e-3 - 4.2e-3) / (20 ** (2 / 3) - 1)
+    coarse_lag = (12e-3 - 6e-3) / (10 ** (2 / 3) - 1)
+    assert bench.entry(trip, bench.FINE) == pytest.approx(4.2e-3 - 1.5 * medium_lag)
+    assert bench.entry(trip, bench.MEDIUM) == pytest.approx(6e-3 - 1.5 * coarse_lag)
+    assert bench.entry(trip, bench.FINE, 3.0) == pytest.approx(4.2e-3 - 3 * medium_lag)
+    assert bench.entry(trip, bench.COARSE) == pytest.approx(12e-3 - 30e-3)
+    assert bench.entry(trip, bench.LOCATE) == trip.start
+
+
+def test_entry_never_lies_before_the_start():
+    bench = load_bench()
+    trip = bench.Trip(5, rising=True, start=4e-3, crossings={"locate": 12e-3, "coarse": 6e-3})
+    assert bench.entry(trip, bench.MEDIUM) == 4e-3
+    assert bench.entry(trip, bench.COARSE) == 4e-3
+
+
+def test_entry_needs_the_faster_crossings():
+    bench = load_bench()
+    trip = bench.Trip(5, rising=True, crossings={"locate": 12e-3})
+    with pytest.raises(KeyError):
+        bench.entry(trip, bench.FINE)
+
+
+def test_crossing_counts_past_its_settling_share():
+    bench = load_bench()
+    trip = bench.Trip(5, rising=True, crossings={"medium": 2e-3})
+    settled = 1e-3 + bench.SETTLE_SHARE * 1e-3
+    assert bench.counts(trip, bench.FINE, 1e-3, settled + 1e-9)
+    assert not bench.counts(trip, bench.FINE, 1e-3, settled - 1e-9)
+
+
+def test_crossing_later_than_the_faster_one_does_not_count():
+    bench = load_bench()
+    trip = bench.Trip(5, rising=True, crossings={"medium": 2e-3})
+    assert bench.counts(trip, bench.FINE, 1e-3, 2e-3 + bench.SPREAD - 1e-9)
+    assert not bench.counts(trip, bench.FINE, 1e-3, 2e-3 + bench.SPREAD + 1e-9)
+
+
+def test_near_codes_stay_inside_the_range():
+    bench = load_bench()
+    assert bench.near_codes(20) == [19, 20, 21]
+    assert bench.near_codes(0) == [0, 1, 2]
+    assert bench.near_codes(127) == [125, 126, 127]
+
+
+def test_budget_just_at_its_limit_passes_and_one_more_fails():
+    bench = load_bench()
+    budget = bench.Budget(10)
+    budget.take(4)
+    budget.take(6)
+    with pytest.raises(bench.BenchError, match="11 crossings would exceed the limit of 10"):
+        budget.take(1)
+
+
+def test_crossing_count_is_fixed():
+    bench = load_bench()
+    assert bench.PLANNED == 2 * (4 * 13 + 3 * 7 + 4 * 3) + 2 == 172
+    assert bench.CROSSINGS == bench.PLANNED + bench.SPARE
+
+
+def test_count_is_printed(capsys):
+    bench = load_bench()
+    assert bench.main({}, ["--count"]) == 0
+    assert capsys.readouterr().out.startswith(f"{bench.CROSSINGS} crossings at most")
+
+
+def test_unknown_argument_fails(capsys):
+    assert load_bench().main({}, ["--fast"]) == 2
+    assert "unknown arguments --fast" in capsys.readouterr().err
+
+
+def test_medium_codes_take_the_lag_ratio_of_the_fine_codes_around_them():
+    bench = load_bench()
+    trips = {}
+    for code, coarse, medium, fine in ((0, 3e-3, 1e-3, 0.6e-3), (8, 5e-3, 3e-3, 2.7e-3), (4, 4e-3, 2e-3, None)):
+        crossings = {"coarse": coarse, "medium": medium}
+        if fine is not None:
+            crossings["fine"] = fine
+        trips[(code, True)] = bench.Trip(code, True, crossings=crossings)
+    values = bench.fine_values(trips, True)
+    # ratios 0.2 at code 0 and 0.15 at code 8, so 0.175 at code 4
+    assert values[0] == 0.6e-3 and values[8] == 2.7e-3
+    assert values[4] == pytest.approx(2e-3 - 0.175 * 2e-3)
 
 
 def test_repeat_just_within_its_limit_passes():
@@ -440,13 +602,195 @@ def test_zero_input_outside_the_window_may_hold_one_branch():
     bench.check_branches([False, False], 10e-6, -9e-6)
 
 
-def test_mismatch_sample_prints_a_note_and_no_figure(capsys, environment, tmp_path, monkeypatch):
+# A stand-in for ngspice that runs the bench's decks on a model comparator: trip points
+# +-h(code) + offset, and a crossing that lags the static trip point by LAG * rate ** EXPONENT,
+# as a slow passage through a fold does.
+MODEL = r"""#!/usr/bin/env python3
+import os, re, sys
+
+VDD = 3.3
+LAG = float(os.environ.get("MODEL_LAG", "9.1e-6"))
+EXPONENT = float(os.environ.get("MODEL_EXPONENT", "0.6667"))
+OFFSET = 10e-6
+
+
+def h(code):
+    return 0.3e-3 + 0.22e-3 * code - 0.4e-6 * code ** 2
+
+
+def simulate(pairs, code, stop):
+    upper, lower = h(code) + OFFSET, -h(code) + OFFSET
+    high = pairs[0][1] > OFFSET
+    rows = [(pairs[0][0], pairs[0][1], high)]
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        rate = (v1 - v0) / (t1 - t0)
+        lag = LAG * abs(rate) ** EXPONENT
+        level = upper + lag if not high else lower - lag
+        moment = None
+        if (not high and v0 < level <= v1) or (high and v1 <= level < v0):
+            moment = t0 + (level - v0) / rate
+        for step in range(1, 21):
+            time = t0 + (t1 - t0) * step / 20
+            if moment is not None and time >= moment:
+                rows.append((moment - 1e-12, level - rate * 1e-12, high))
+                high = not high
+                rows.append((moment, level, high))
+                if stop:
+                    return rows
+                moment = None
+            if time > rows[-1][0]:
+                rows.append((time, v0 + rate * (time - t0), high))
+    return rows
+
+
+def main():
+    deck = open(sys.argv[-1]).read()
+    code, pairs, stop = 0, None, False
+    for line in deck.splitlines():
+        line = line.strip()
+        if line.startswith("stop when"):
+            stop = True
+        elif line.startswith("alter vtrim"):
+            bit, level = re.match(r"alter vtrim(\d) dc=(\S+)", line).groups()
+            code = code & ~(1 << int(bit)) | (int(float(level) > 0) << int(bit))
+        elif line.startswith("alter @vdiff[pwl]"):
+            numbers = [float(word) for word in line.split("[", 2)[2].strip(" ]").split()]
+            pairs = list(zip(numbers[0::2], numbers[1::2]))
+        elif line.startswith("wrdata"):
+            words = line.split()
+            rows = simulate(pairs, code, stop)
+            with open(words[1], "w") as stream:
+                stream.write(" time vd v(outp)" + (" idd" if "idd" in words else "") + "\n")
+                for time, level, high in rows:
+                    extra = f" {50e-6 + (1e-6 if high else -1e-6):.12g}" if "idd" in words else ""
+                    stream.write(f" {time:.15g} {level:.15g} {VDD if high else 0.0}{extra}\n")
+        elif line == "destroy all":
+            code, pairs, stop = 0, None, False
+
+
+main()
+"""
+
+
+def model_ngspice(folder):
+    folder.mkdir(exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text(MODEL)
+    program.chmod(0o755)
+    return str(folder) + os.pathsep + os.environ["PATH"]
+
+
+def model_fine(code, rising):
+    """The fine crossing of the model comparator along the sweep direction."""
+    h = 0.3e-3 + 0.22e-3 * code - 0.4e-6 * code ** 2
+    return h + (10e-6 if rising else -10e-6) + 9.1e-6 * 3.0 ** 0.6667
+
+
+def read_table(folder):
+    with open(folder / "trim_table.csv") as stream:
+        return {int(row["code"]): row for row in csv.DictReader(stream)}
+
+
+def test_bench_on_a_model_comparator(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    bench = load_bench()
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert f"note: {bench.PLANNED} crossings of at most {bench.CROSSINGS}" in out
+
+    # nearest code to 5 mV: h(21) = 4.744 mV, h(22) = 4.946 mV, h(23) = 5.149 mV
+    assert figures["code_near5"] == "22"
+    assert float(figures["h_near5_mv"]) == pytest.approx((model_fine(22, True) + model_fine(22, False)) / 2 * 1e3, abs=1e-4)
+    assert float(figures["asymmetry_mv"]) == pytest.approx(0.010, abs=1e-4)
+    assert float(figures["h_code_min_mv"]) == pytest.approx((model_fine(0, True) + model_fine(0, False)) / 2 * 1e3, abs=1e-4)
+    assert len([name for name in figures if name.startswith("h_code_") and name[7:-3].isdigit()]) == 128
+
+    table = read_table(Path(environment["SIGNOFF_DIR"]))
+    sources = {code: row["source"] for code, row in table.items()}
+    assert {code for code, source in sources.items() if source == "fine"} == set(bench.FINE_CODES) | {21, 22, 23}
+    assert {code for code, source in sources.items() if source == "medium"} == set(bench.MEDIUM_CODES)
+    assert len([source for source in sources.values() if source == "predicted"]) == 128 - 13 - 7 - 3
+    step = 0.22e-3 - 0.8e-6 * 127
+    for code, row in table.items():
+        assert float(row["upper_mv"]) * 1e-3 == pytest.approx(model_fine(code, True), abs=step / 10)
+        assert -float(row["lower_mv"]) * 1e-3 == pytest.approx(model_fine(code, False), abs=step / 10)
+
+
+def test_bench_on_a_delay_model_needs_no_spare_crossing(capsys, environment, tmp_path, monkeypatch):
+    # a plain delay lags in proportion to the rate, and the fold estimate then errs on the safe side
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    monkeypatch.setenv("MODEL_LAG", "0.5e-6")
+    monkeypatch.setenv("MODEL_EXPONENT", "1.0")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    assert f"note: {load_bench().PLANNED} crossings" in out
+
+
+def test_bench_whose_lag_estimate_falls_short_fails_within_its_budget(capsys, environment, tmp_path, monkeypatch):
+    # with a lag that depends little on the rate, every medium ramp enters past the trip point,
+    # and is crossed again from twice the margin, which leaves too few crossings for the rest
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    monkeypatch.setenv("MODEL_LAG", "2e-4")
+    monkeypatch.setenv("MODEL_EXPONENT", "0.3")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1 and out == ""
+    assert "would exceed the limit of" in err
+
+
+def test_bench_whose_lag_estimate_falls_far_short_fails(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    monkeypatch.setenv("MODEL_LAG", "1e-3")
+    monkeypatch.setenv("MODEL_EXPONENT", "0.1")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1 and out == ""
+    assert "the medium crossing fell outside its ramp twice" in err
+
+
+def test_crossing_that_misses_twice_fails(environment, monkeypatch):
+    bench = load_bench()
+    trips = {(0, True): bench.Trip(0, True)}
+    calls = []
+
+    def missing(setting, sweep, group, label, budget, margin=bench.MARGIN):
+        calls.append((sweep.name, margin))
+        return {trip.name: (1e-3 if sweep is bench.LOCATE else None) for trip in group}
+
+    monkeypatch.setattr(bench, "crossing_pass", missing)
+    with pytest.raises(bench.BenchError, match="coarse crossing fell outside its ramp twice"):
+        bench.run_chain(None, trips, "table", bench.Budget())
+    assert calls == [("locate", bench.MARGIN), ("coarse", bench.MARGIN), ("coarse", 2 * bench.MARGIN)]
+
+
+def sample_script(rows):
+    # writes the sample deck's wrdata file with the given rows of time and idd
+    body = "\\n".join(rows)
+    return f'for name in $(sed -n "s/^wrdata \\([^ ]*\\) .*/\\1/p" "$2"); do printf " time idd\\n{body}\\n" > "$name"; done\n'
+
+
+def test_mismatch_sample_measures_the_supply_current(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", sample_script(["0 3.0e-5", "1e-5 3.4e-5", "2e-5 3.4e-5"])))
+    environment["SIGNOFF_SEED"] = "3"
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    assert "comparator_idd_sample_ua = 34" in out
+    assert "h_code" not in out
+
+
+def test_mismatch_sample_fails_when_ngspice_fails(capsys, environment, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 1\n"))
     environment["SIGNOFF_SEED"] = "3"
     code, out, err = run_bench(capsys, environment)
-    assert code == 0
-    assert "mismatch sample 3 not measured" in out
-    assert " = " not in out
+    assert code == 1 and out == ""
+
+
+def test_mismatch_sample_fails_on_a_short_trace(capsys, environment, tmp_path, monkeypatch):
+    # the trace ends before the averaging window does
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", sample_script(["0 3.0e-5", "1.5e-5 3.4e-5"])))
+    environment["SIGNOFF_SEED"] = "3"
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1 and out == ""
+    assert "not inside the trace" in err
 
 
 def test_nominal_run_has_an_empty_seed(capsys, environment, tmp_path, monkeypatch):

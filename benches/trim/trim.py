@@ -15,9 +15,12 @@ from lavtrimcells.measure import ngspice  # noqa: E402
 from lavtrimcells.measure.trim import (  # noqa: E402
     MeasureError,
     hysteresis,
+    lag_corrected,
+    lag_ratio,
     mean_over,
     nearest_code,
     ramp_response,
+    spline,
     static_lag,
     trip_point,
     value_at,
@@ -38,13 +41,15 @@ TOLERANCE = 20e-6
 # the same circuit in two runs gives the same trip point within this
 REPEAT = 2e-6
 
+SAMPLE_TIME = 20e-6
+SAMPLE_STEP = 100e-9
+
 RAMP_RATE = 6e3
 RAMP_BEYOND = 5e-3
 RAMP_MAXSTEP = 2e-9
 HOLD = 20e-6
 HOLD_MAXSTEP = 20e-9
 SETTLE = 10e-6
-RETRIES = 2
 
 
 class BenchError(Exception):
@@ -70,37 +75,33 @@ MEDIUM = Pass("medium", 300.0, 200e-9, "reltol=1e-5")
 FINE = Pass("fine", 3.0, 1e-6, "reltol=1e-5")
 CHAIN = (LOCATE, COARSE, MEDIUM, FINE)
 
-# Greatest lag of a crossing behind the static trip point at the locate and coarse rates,
-# for a fold (about 7 mV and 1.2 mV at the slow corner) or a plain delay (250 ns).
-LOCATE_LAG = 15e-3
-COARSE_LAG = 2e-3
-# The lag grows with the rate to a power between that of a fold and that of a delay.
-EXPONENTS = (2 / 3, 1.0)
+# The lag grows as the rate to the power 2/3 near a fold, and as the rate itself for a
+# plain delay. Estimated with the power 2/3 from the two crossings before a pass, it is
+# close for this latch and too large for a delay, so a ramp that begins MARGIN estimates
+# before the last crossing begins below the static trip point. The coarse ramp begins REACH
+# before the locate crossing, 7 mV below the greatest locate lag seen on the extracted
+# netlist. A crossing in the first SETTLE_SHARE of its ramp may come from a state that still
+# lags the fast approach, and does not count.
+FOLD = 2 / 3
+MARGIN = 1.5
+REACH = 30e-3
+SETTLE_SHARE = 0.1
 # numerical spread of one crossing
 SPREAD = 5e-6
 
-# codes that go through the whole chain; the others are predicted from them and
-# crossed by the fine pass alone
-LEVELS = (0, 8, 16, 32, 64, 96, 124)
-ANCHORS = sorted({code for code in CODES if code % 4 == 0} | {level + low for level in LEVELS for low in (1, 2, 3)})
+# Codes crossed down to the fine pass, and codes crossed down to the medium pass whose fine
+# crossing is inferred from the lag ratio of the fine codes. h bends most at the low codes,
+# so the fine codes are dense there. Every other code is predicted from these.
+FINE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
+MEDIUM_CODES = (24, 40, 56, 72, 88, 104, 120)
+# the code nearest the target and its neighbours are crossed again down to the fine pass
+NEAR = 3
 
-
-@dataclass(frozen=True)
-class Window:
-    """A stretch crossed at the pass's rate, entered through a lead-in crossed at lead_rate.
-
-    A crossing counts when it lies between low + settle and high: one nearer the start may
-    come from a state still lagging the faster approach.
-    """
-
-    low: float
-    high: float
-    settle: float = 0.0
-    lead: float = 0.0
-    lead_rate: float = APPROACH
-
-    def holds(self, value):
-        return self.low + self.settle <= value <= self.high
+# crossings of one corner: every trip of the table and of the near codes, and the two
+# repeats of the ramp run; SPARE bounds the crossings made again from a wider margin
+PLANNED = 2 * (len(CHAIN) * len(FINE_CODES) + (len(CHAIN) - 1) * len(MEDIUM_CODES) + len(CHAIN) * NEAR) + 2
+SPARE = 8
+CROSSINGS = PLANNED + SPARE
 
 
 @dataclass
@@ -118,12 +119,8 @@ class Trip:
 
     code: int
     rising: bool
-    stage: int = 0
-    misses: int = 0
+    depth: int = len(CHAIN)
     start: float = -SPAN
-    anchor: float = 0.0
-    predicted: float = None
-    wide: bool = False
     crossings: dict = field(default_factory=dict)
     stimulus: list = None
 
@@ -135,9 +132,18 @@ class Trip:
     def name(self):
         return f"{self.code}_{'up' if self.rising else 'down'}"
 
-    @property
-    def done(self):
-        return self.stage == len(CHAIN)
+
+class Budget:
+    """Counts crossings against CROSSINGS, so that a corner never costs more than that."""
+
+    def __init__(self, limit=CROSSINGS):
+        self.limit = limit
+        self.used = 0
+
+    def take(self, count):
+        if self.used + count > self.limit:
+            raise BenchError(f"{self.used + count} crossings would exceed the limit of {self.limit}")
+        self.used += count
 
 
 def setting(environment):
@@ -205,51 +211,40 @@ def run(setting, name, text, outputs):
     return found
 
 
-def window(trip, sweep):
-    """A slower crossing is never later than a faster one, so each window ends at the last crossing.
-
-    A wide window is the retry after a crossing outside the normal one.
-    """
-    stretch = 2.0 if trip.wide else 1.0
+def entry(trip, sweep, margin=MARGIN):
+    """Where the ramp of this pass leaves the fast approach; never before the trip's start."""
     if sweep is LOCATE:
-        return Window(-SPAN, SPAN)
+        return trip.start
     if sweep is COARSE:
-        return Window(trip.anchor - stretch * LOCATE_LAG, trip.anchor + SPREAD, settle=0.5e-3)
-    if trip.predicted is not None:
-        return Window(trip.predicted - 60e-6, trip.predicted + 40e-6, settle=10e-6, lead=0.3e-3, lead_rate=MEDIUM.rate)
-    coarse = trip.crossings["coarse"]
-    if sweep is MEDIUM:
-        return Window(coarse - stretch * COARSE_LAG, coarse + SPREAD, settle=0.1e-3, lead=0.5e-3, lead_rate=COARSE.rate)
-
-    medium = trip.crossings["medium"]
-    if trip.wide:
-        # near a cusp (h close to 0) the lag grows more slowly with the rate than at a fold
-        return Window(medium - 0.5 * (coarse - medium) - 20e-6, medium + SPREAD, settle=10e-6, lead=0.3e-3, lead_rate=MEDIUM.rate)
-
-    # the static trip point lies between the bounds that the two exponents give
-    most, least = (static_lag(coarse, medium, COARSE.rate, MEDIUM.rate, exponent) for exponent in EXPONENTS)
-    fine_lag = most * (FINE.rate / MEDIUM.rate) ** EXPONENTS[0]
-    low = medium - most - max(0.3 * most, 20e-6)
-    return Window(low, medium - least + fine_lag + SPREAD, settle=10e-6, lead=0.3e-3, lead_rate=MEDIUM.rate)
+        return max(trip.start, trip.crossings[LOCATE.name] - REACH)
+    faster, slower = (LOCATE, COARSE) if sweep is MEDIUM else (COARSE, MEDIUM)
+    last = trip.crossings[slower.name]
+    lag = static_lag(trip.crossings[faster.name], last, faster.rate, slower.rate, FOLD)
+    return max(trip.start, last - margin * max(lag, SPREAD))
 
 
-def stimulus(trip, sweep):
-    """pwl pairs in vd, and the window that the crossing must fall in."""
-    span = window(trip, sweep)
-    if span.low < trip.start:
-        # a window that reaches back past the start is entered at rest
-        span = Window(trip.start, span.high)
-    high = max(span.high, span.low + 1e-6)
-    lead = max(span.low - span.lead, trip.start)
-    pairs = segments(trip.start, [(lead, APPROACH), (span.low, span.lead_rate), (high, sweep.rate), (high + BEYOND, APPROACH)])
-    return [(time, trip.sign * level) for time, level in pairs], span
+def counts(trip, sweep, begin, value):
+    """A crossing counts past the settling share of its ramp and no later than the last, faster one."""
+    if sweep is LOCATE:
+        return True
+    last = trip.crossings[CHAIN[CHAIN.index(sweep) - 1].name]
+    return begin + SETTLE_SHARE * (last - begin) <= value <= last + SPREAD
 
 
-def crossing_pass(setting, sweep, trips, label):
-    """Cross each trip point once at this pass's rate; returns {trip name: (crossing or None, counts)}."""
-    control, outputs, windows = [], {}, {}
+def stimulus(trip, sweep, begin):
+    """pwl pairs in vd: the fast approach to begin, this pass's rate up to the last crossing, then fast again."""
+    high = SPAN if sweep is LOCATE else trip.crossings[CHAIN[CHAIN.index(sweep) - 1].name] + SPREAD
+    pairs = segments(trip.start, [(begin, APPROACH), (max(high, begin + 1e-6), sweep.rate), (high + BEYOND, APPROACH)])
+    return [(time, trip.sign * level) for time, level in pairs]
+
+
+def crossing_pass(setting, sweep, trips, label, budget, margin=MARGIN):
+    """Cross each trip point once at this pass's rate; returns {trip name: crossing, or None when it does not count}."""
+    budget.take(len(trips))
+    control, outputs, begins = [], {}, {}
     for trip in trips:
-        pairs, windows[trip.name] = stimulus(trip, sweep)
+        begins[trip.name] = entry(trip, sweep, margin)
+        pairs = stimulus(trip, sweep, begins[trip.name])
         if sweep is FINE:
             trip.stimulus = pairs
         outputs[trip.name] = f"{label}_{trip.name}.dat"
@@ -265,9 +260,9 @@ def crossing_pass(setting, sweep, trips, label):
         except MeasureError as error:
             if sweep is LOCATE:
                 raise BenchError(f"code {trip.code}, {'rising' if trip.rising else 'falling'}: {error}") from None
-            results[trip.name] = (None, False)
+            results[trip.name] = None
             continue
-        results[trip.name] = (value, windows[trip.name].holds(value))
+        results[trip.name] = value if counts(trip, sweep, begins[trip.name], value) else None
     return results
 
 
@@ -290,79 +285,85 @@ def crossing_lines(setting, code, rising, pairs, sweep, output):
     ]
 
 
-def run_chain(setting, trips, label):
-    """Bring every trip to the end of the chain.
+def run_chain(setting, trips, label, budget):
+    """Take every trip through its passes, one deck for each pass.
 
-    A crossing outside its window is crossed again in a wide window; a second miss, a miss
-    with no crossing, or a miss of a predicted window sends the trip back to locate.
+    A crossing that does not count is crossed once more from twice the margin; a second
+    miss fails the bench.
     """
-    for attempt in range(RETRIES + 1):
-        for stage, sweep in enumerate(CHAIN):
-            group = [trip for trip in trips.values() if trip.stage == stage]
-            if not group:
-                continue
-            results = crossing_pass(setting, sweep, group, f"{label}_{sweep.name}{attempt}")
-            for trip in group:
-                value, counts = results[trip.name]
-                if counts:
-                    trip.crossings[sweep.name] = value
-                    trip.stage += 1
-                    trip.wide = False
-                elif value is not None and not trip.wide and trip.predicted is None:
-                    trip.wide = True
-                else:
-                    trip.misses += 1
-                    trip.stage, trip.start, trip.predicted, trip.wide = 0, -SPAN, None, False
-            if sweep is LOCATE:
-                for (code, rising), trip in trips.items():
-                    if trip.stage == 1:
-                        trip.anchor = trip.crossings["locate"]
-                        opposite = trips.get((code, not rising))
-                        if opposite is not None and "locate" in opposite.crossings and trip.misses == 0:
-                            trip.start = -opposite.crossings["locate"] - START_MARGIN
-        if all(trip.done for trip in trips.values()):
-            return
-    left = sorted({trip.code for trip in trips.values() if not trip.done})
-    raise BenchError(f"codes {left} kept a trip point outside its window after {RETRIES} retries")
+    for sweep in CHAIN:
+        group = [trip for trip in trips.values() if trip.depth > CHAIN.index(sweep)]
+        if not group:
+            continue
+        results = crossing_pass(setting, sweep, group, f"{label}_{sweep.name}", budget)
+        again = [trip for trip in group if results[trip.name] is None]
+        if again:
+            results.update(crossing_pass(setting, sweep, again, f"{label}_{sweep.name}_again", budget, 2 * MARGIN))
+        for trip in group:
+            if results[trip.name] is None:
+                raise BenchError(f"code {trip.code}, {'rising' if trip.rising else 'falling'}: "
+                                 f"the {sweep.name} crossing fell outside its ramp twice")
+            trip.crossings[sweep.name] = results[trip.name]
+
+        if sweep is LOCATE:
+            # later ramps start beyond the opposite trip point, where the state is unique
+            for (code, rising), trip in trips.items():
+                opposite = trips.get((code, not rising))
+                if opposite is not None:
+                    trip.start = -opposite.crossings["locate"] - START_MARGIN
+
+
+def fine_values(trips, rising):
+    """{code: fine crossing} of one direction: measured at the fine codes, inferred at the medium codes.
+
+    The lag ratio of a medium code is interpolated over the code between the fine codes.
+    """
+    fine = {trip.code: trip.crossings["fine"] for (code, sense), trip in trips.items() if sense == rising and "fine" in trip.crossings}
+    codes = sorted(fine)
+    ratios = [lag_ratio(trips[(code, rising)].crossings["coarse"], trips[(code, rising)].crossings["medium"], fine[code]) for code in codes]
+    values = dict(fine)
+    for (code, sense), trip in trips.items():
+        if sense == rising and code not in fine:
+            ratio = max(float(np.interp(code, codes, ratios)), 0.0)
+            values[code] = lag_corrected(trip.crossings["coarse"], trip.crossings["medium"], ratio)
+    return values
 
 
 def predictions(known, codes):
-    """Fine crossings of codes from those of the anchors, one direction.
+    """Crossings of codes from those of the measured codes, one direction.
 
-    A code is its multiple of 4 plus the increment of its two low bits, and that increment
-    is taken at the same crossing level from the codes LEVELS + 1, 2, 3.
+    The fingers are binary weighted, so a trip point follows a smooth curve over the code,
+    and a cubic spline through the measured codes gives the others.
     """
-    predicted = {}
-    for code in codes:
-        base, low = code & ~3, code & 3
-        levels = np.array([known[level] for level in LEVELS])
-        steps = np.array([known[level + low] - known[level] for level in LEVELS])
-        order = np.argsort(levels)
-        predicted[code] = known[base] + float(np.interp(known[base], levels[order], steps[order]))
-    return predicted
+    measured = sorted(known)
+    values = spline(measured, [known[code] for code in measured], list(codes))
+    return {code: float(value) for code, value in zip(codes, values)}
 
 
-def trip_table(setting):
-    """{code: (upper, lower)} from the fine pass, and the trips that gave it."""
-    trips = {(code, rising): Trip(code, rising) for code in ANCHORS for rising in (True, False)}
-    run_chain(setting, trips, "anchor")
+def trip_table(setting, budget):
+    """{code: (upper, lower)}, {code: source}, and the trips of the fine and medium codes."""
+    trips = {}
+    for codes, depth in ((FINE_CODES, len(CHAIN)), (MEDIUM_CODES, len(CHAIN) - 1)):
+        for code in codes:
+            for rising in (True, False):
+                trips[(code, rising)] = Trip(code, rising, depth)
+    run_chain(setting, trips, "table", budget)
 
-    others = [code for code in CODES if code not in ANCHORS]
-    guesses = {}
+    others = [code for code in CODES if code not in FINE_CODES and code not in MEDIUM_CODES]
+    values = {}
     for rising in (True, False):
-        known = {code: trips[(code, rising)].crossings["fine"] for code in ANCHORS}
-        guesses[rising] = predictions(known, others)
-    rest = {}
-    for code in others:
-        for rising in (True, False):
-            rest[(code, rising)] = Trip(code, rising, stage=len(CHAIN) - 1, predicted=guesses[rising][code],
-                                        start=-guesses[not rising][code] - START_MARGIN)
-    if rest:
-        run_chain(setting, rest, "predicted")
-    trips.update(rest)
+        values[rising] = fine_values(trips, rising)
+        values[rising].update(predictions(values[rising], others))
 
-    table = {code: (trips[(code, True)].crossings["fine"], -trips[(code, False)].crossings["fine"]) for code in CODES}
-    return table, trips
+    table = {code: (values[True][code], -values[False][code]) for code in CODES}
+    sources = {code: "fine" if code in FINE_CODES else "medium" if code in MEDIUM_CODES else "predicted" for code in CODES}
+    return table, sources, trips
+
+
+def near_codes(code):
+    """NEAR consecutive codes centred on code, inside the code range."""
+    first = min(max(code - NEAR // 2, CODES[0]), CODES[-1] - NEAR + 1)
+    return list(range(first, first + NEAR))
 
 
 def hold_stimulus(low, high):
@@ -377,11 +378,12 @@ def hold_stimulus(low, high):
     return pairs, [(begin + SETTLE, begin + HOLD) for begin in (first, second)]
 
 
-def ramp_and_current(setting, code, upper, lower, repeats):
+def ramp_and_current(setting, code, upper, lower, repeats, budget):
     """(ramp response, supply current, repeated trip points) at one code, in one run.
 
     repeats holds the fine pass's two trips of this code, which are crossed again first.
     """
+    budget.take(len(repeats))
     control, outputs = [], []
     for trip in repeats:
         outputs.append(f"repeat_{trip.name}.dat")
@@ -439,20 +441,31 @@ def check_repeat(code, repeated, upper, lower):
             f"against {upper * 1e3:.5f} and {lower * 1e3:.5f} mV in the table, so the runs do not hold one circuit")
 
 
-def write_table(setting, table, rows):
+def write_table(setting, table, rows, sources):
     with open(setting.folder / "trim_table.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["code", "upper_mv", "lower_mv", "h_mv", "asymmetry_mv"])
+        writer.writerow(["code", "upper_mv", "lower_mv", "h_mv", "asymmetry_mv", "source"])
         for code in sorted(table):
             upper, lower = table[code]
             h, asymmetry = rows[code]
-            writer.writerow([code, f"{upper * 1e3:.5f}", f"{lower * 1e3:.5f}", f"{h * 1e3:.5f}", f"{asymmetry * 1e3:.5f}"])
+            writer.writerow([code, f"{upper * 1e3:.5f}", f"{lower * 1e3:.5f}", f"{h * 1e3:.5f}", f"{asymmetry * 1e3:.5f}", sources[code]])
 
 
-def measure(setting, emit):
-    table, trips = trip_table(setting)
+def measure(setting, emit, budget=None):
+    budget = Budget() if budget is None else budget
+    table, sources, trips = trip_table(setting, budget)
+
+    # the near codes come from the table, and are then crossed down to the fine pass
+    h = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in table.items()}
+    near = near_codes(nearest_code(list(CODES), [h[code] for code in CODES], setting.target))
+    close = {(code, rising): Trip(code, rising) for code in near for rising in (True, False)}
+    run_chain(setting, close, "near", budget)
+    for code in near:
+        table[code] = (close[(code, True)].crossings["fine"], -close[(code, False)].crossings["fine"])
+        sources[code] = "fine"
+
     rows = {code: hysteresis(upper, lower, TOLERANCE) for code, (upper, lower) in table.items()}
-    write_table(setting, table, rows)
+    write_table(setting, table, rows, sources)
     h = {code: rows[code][0] for code in CODES}
 
     emit("h_code_min_mv", h[0] * 1e3)
@@ -461,43 +474,69 @@ def measure(setting, emit):
     for code in CODES:
         emit(f"h_code_{code}_mv", h[code] * 1e3)
 
-    near = nearest_code(list(CODES), [h[code] for code in CODES], setting.target)
-    emit("code_near5", near)
-    emit("h_near5_mv", h[near] * 1e3)
-    emit("asymmetry_mv", rows[near][1] * 1e3)
+    chosen = nearest_code(near, [h[code] for code in near], setting.target)
+    emit("code_near5", chosen)
+    emit("h_near5_mv", h[chosen] * 1e3)
+    emit("asymmetry_mv", rows[chosen][1] * 1e3)
 
-    upper, lower = table[near]
-    response, current, repeated = ramp_and_current(setting, near, upper, lower, [trips[(near, True)], trips[(near, False)]])
-    check_repeat(near, repeated, upper, lower)
+    upper, lower = table[chosen]
+    response, current, repeated = ramp_and_current(setting, chosen, upper, lower, [close[(chosen, True)], close[(chosen, False)]], budget)
+    check_repeat(chosen, repeated, upper, lower)
     emit("overshoot_mv", response["overshoot"] * 1e3)
     emit("delay_ns", response["delay"] * 1e9)
     emit("comparator_idd_ua", current * 1e6)
+    return budget.used
 
 
 def figure_line(name, value):
     return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
 
 
-def main(environment=None):
+def sample_current(setting):
+    """Mean supply current with the input held below the window, for a mismatch sample."""
+    control = [
+        "alter @vdiff[pwl] = [ 0 -0.02 1 -0.02 ]",
+        f"tran {SAMPLE_STEP:.6g} {SAMPLE_TIME:.6g} 0 {SAMPLE_STEP:.6g}",
+        "let idd = -i(vsupply)",
+        "wrdata sample.dat idd",
+    ]
+    found = run(setting, "sample", deck(setting, "mismatch sample", "reltol=1e-4", control), ["sample.dat"])
+    columns = ngspice.read_columns(found["sample.dat"], ["time", "idd"], "sample.dat")
+    return mean_over(columns["time"], columns["idd"], SAMPLE_TIME / 2, SAMPLE_TIME)
+
+
+def main(environment=None, arguments=()):
     def emit(name, value):
         print(figure_line(name, value), flush=True)
 
     environment = os.environ if environment is None else environment
+    if list(arguments) == ["--count"]:
+        print(f"{CROSSINGS} crossings at most for each corner: {PLANNED} planned, {SPARE} spare")
+        return 0
+    if arguments:
+        print(f"trim: unknown arguments {' '.join(arguments)}; the only one is --count", file=sys.stderr)
+        return 2
 
-    # the comparator part measures nothing per mismatch sample: h_trimmed and offset come
-    # with the calibration, and a full table for each of 120 samples would not fit in CI
+    # a mismatch sample gets only the supply current: h_trimmed and offset come with the
+    # calibration, and a full table for each of 120 samples would not fit in CI
     seed = environment.get("SIGNOFF_SEED", "")
     if seed:
-        print(f"note: mismatch sample {seed} not measured; the comparator part has no per-sample figure")
+        try:
+            emit("comparator_idd_sample_ua", sample_current(setting(environment)) * 1e6)
+        except (BenchError, MeasureError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+        print(f"note: mismatch sample {seed}: supply current only, no trim table")
         return 0
 
     try:
-        measure(setting(environment), emit)
+        used = measure(setting(environment), emit)
     except (BenchError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    print(f"note: {used} crossings of at most {CROSSINGS}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -24,6 +24,7 @@ vtrim0 trim0 0 0
 xdut vdd vss inp inn ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn asdm_comparator
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -120,6 +120,55 @@ def static_lag(fast, slow, fast_rate, slow_rate, exponent=2 / 3):
     return (fast - slow) / ((fast_rate / slow_rate) ** exponent - 1)
 
 
+def lag_ratio(coarse, medium, fine):
+    """Lag of the medium crossing behind the fine one, as a share of the coarse-to-medium gap.
+
+    All three are crossings of one trip point, measured along the sweep direction.
+    """
+    coarse, medium, fine = number("coarse crossing", coarse), number("medium crossing", medium), number("fine crossing", fine)
+    if not coarse > medium:
+        raise MeasureError(f"the coarse crossing {coarse:.6g} is not later than the medium one {medium:.6g}")
+    return (medium - fine) / (coarse - medium)
+
+
+def lag_corrected(coarse, medium, ratio):
+    """The fine crossing that a coarse and a medium crossing imply, given the lag ratio of nearby codes."""
+    coarse, medium, ratio = number("coarse crossing", coarse), number("medium crossing", medium), number("lag ratio", ratio)
+    if not coarse > medium:
+        raise MeasureError(f"the coarse crossing {coarse:.6g} is not later than the medium one {medium:.6g}")
+    if ratio < 0:
+        raise MeasureError(f"the lag ratio {ratio:.6g} is negative")
+    return medium - ratio * (coarse - medium)
+
+
+def spline(knots, values, points):
+    """Natural cubic spline through (knots, values), evaluated at points inside the knots."""
+    knots = trace("knots", knots, least=2)
+    values = trace("values", values, knots.size, least=2)
+    points = trace("points", np.atleast_1d(points), least=1)
+    widths = np.diff(knots)
+    if np.any(widths <= 0):
+        raise MeasureError("knots are not strictly increasing")
+    if points.min() < knots[0] or points.max() > knots[-1]:
+        raise MeasureError(f"a point lies outside the knots {knots[0]:.6g} to {knots[-1]:.6g}")
+
+    # second-derivative halves c of each knot, zero at both ends
+    size = knots.size
+    matrix = np.eye(size)
+    right = np.zeros(size)
+    slopes = np.diff(values) / widths
+    for index in range(1, size - 1):
+        matrix[index, index - 1: index + 2] = widths[index - 1], 2 * (widths[index - 1] + widths[index]), widths[index]
+        right[index] = 3 * (slopes[index] - slopes[index - 1])
+    curvature = np.linalg.solve(matrix, right)
+
+    index = np.clip(np.searchsorted(knots, points) - 1, 0, size - 2)
+    offset = points - knots[index]
+    linear = slopes[index] - widths[index] * (2 * curvature[index] + curvature[index + 1]) / 3
+    cubic = (curvature[index + 1] - curvature[index]) / (3 * widths[index])
+    return values[index] + offset * (linear + offset * (curvature[index] + offset * cubic))
+
+
 def hysteresis(upper, lower, tolerance):
     """(h, asymmetry) from two trip points. Trip points closer than tolerance coincide, and h is 0."""
     upper, lower = number("upper trip point", upper), number("lower trip point", lower)

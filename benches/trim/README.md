@@ -18,34 +18,97 @@ Trip points closer than 20 uV count as one, and h is printed as 0.
 The ngspice dc analysis cannot be used. When Newton fails at a sweep point, it
 starts over from a fresh operating point, and in this cell that lands on either
 branch of the latch, so a dc sweep shows the output toggling inside the
-hysteresis window. Each trip point is therefore crossed by a transient ramp that
-starts where the state is unique and stops at the output edge. The ramp crosses a
-window around the expected trip point more slowly at each pass.
+hysteresis window. Each trip point is therefore crossed by transient ramps that
+start where the state is unique and stop at the output edge, more slowly at
+each pass. The input moves at 60 mV/us up to the point where a ramp begins, and
+each ramp ends 5 uV past the crossing of the pass before it.
 
-| pass | rate | window |
+| pass | rate | ramp begins at |
 |---|---|---|
-| locate | 60 mV/us | the whole range, -100 to +100 mV |
-| coarse | 6 mV/us | 15 mV before the locate crossing up to it |
-| medium | 300 mV/ms | 2 mV before the coarse crossing up to it |
-| fine | 3 mV/ms | the static trip point, bounded from the coarse and medium crossings |
+| locate | 60 mV/us | 100 mV before the trip point |
+| coarse | 6 mV/us | 30 mV before the locate crossing |
+| medium | 300 mV/ms | 1.5 estimated lags before the coarse crossing |
+| fine | 3 mV/ms | 1.5 estimated lags before the medium crossing |
 
-A slower crossing is never later than a faster one, and the lag behind the
-static trip point grows with the rate to a power between 2/3 (a fold) and 1 (a
-delay). The fine window is placed from these two bounds. A crossing outside its
-window, or in the first part of it where the state may still lag the faster
-approach, is crossed again in a wider window, and then from locate again.
+After the locate pass every ramp starts 2 mV beyond the locate crossing of the
+opposite trip point, where the state is unique, and no ramp begins before that.
 
-Codes that are multiples of 4, and codes 1 to 3 above 0, 8, 16, 32, 64, 96 and
-124, go through all passes. The fine crossing of every other code is predicted
-from its multiple of 4 and the increment of its two low bits at the same level,
-and crossed by the fine pass alone in a window of -60 to +40 uV. A miss sends the
-code through all passes.
+A slower crossing is never later than a faster one. Near a fold the lag behind
+the static trip point grows as the rate to the power 2/3, and for a plain delay
+it grows as the rate itself. The lag at a pass is estimated from the two
+crossings before it with the power 2/3. This overstates the lag of a delay, so
+the ramp of the next pass begins below the static trip point. A crossing in the
+first tenth of its ramp, or more than 5 uV later than the crossing before it,
+does not count. That trip point is crossed once more from twice the margin, and
+a second miss fails the bench.
+
+The reference runs of the section Table were made on an earlier layout. In
+them the locate crossing lay up to 22.6 mV beyond the fine one (slow), and the
+estimated lag was 0.89 to 1.15 times the lag found from the fine crossing at the
+coarse and medium passes (all three corners). Their coarse ramps began 30 mV
+before the locate crossing. Bench runs whose coarse ramps began 45 mV before it,
+or at the start where that is nearer, crossed within 1.8 uV of them at all 40
+trip points of each corner.
 
 The fine crossings lie a few microvolts outside the static trip points, so h
 reads slightly high. A cross-check at tt on the schematic netlist held the input
 at fixed levels for 2 ms each and bisected to the static trip points: h read 7.0
-uV high at code 0 (0.295 mV) and 4.4 uV high at code 20 (5.002 mV). Runs whose
-windows differ agree within about 2 uV.
+uV high at code 0 (0.295 mV) and 4.4 uV high at code 20 (5.002 mV). On the
+extracted netlist of the earlier layout at tt, code 40 crossed its upper trip
+point at 9.8101 mV at 3 mV/ms, 9.7997 mV at 1 mV/ms and 9.7942 mV at 0.3 mV/ms.
+
+## Table
+
+Thirteen codes are crossed down to the fine pass: 0, 1, 2, 4, 8, 16, 32, 48, 64,
+80, 96, 112 and 127. Seven codes are crossed down to the medium pass: 24, 40, 56,
+72, 88, 104 and 120. At a medium code the fine crossing is taken as
+
+    fine = medium - r * (coarse - medium)
+
+where the lag ratio r = (medium - fine) / (coarse - medium) of the fine codes is
+interpolated linearly over the code. r falls from about 0.18 at code 0 to 0.15
+above code 32. The fingers are binary weighted, so each trip point follows a
+smooth curve over the code. The other 108 codes are predicted by a natural cubic
+spline through the 20 measured codes, for each trip point on its own. h bends
+most at the low codes, so the fine codes are dense there.
+
+The code nearest h_target_mv is read from this table. It and its two neighbours
+are then crossed from the locate pass down to the fine pass, and their fine
+crossings replace the table's values. code_near5 is the nearest of these three.
+
+The column source of trim_table.csv gives, for each code, how its trip points
+were found: fine, medium or predicted.
+
+Reference runs took codes through the same four passes down to the fine pass,
+on the extracted netlist. At tt, 14 predicted codes (3, 5, 10, 13, 19, 23, 28,
+37, 45, 63, 77, 99, 115 and 123) were crossed on the layout with 1.4 um trim
+units. h in the table of the tt bench run on the same netlist differed from them
+by at most 4.6 uV (code 99, 0.020 of its 229 uV step), and a trip point by at
+most 5.8 uV. On an earlier layout, without the rail shields on the load nodes,
+every code was crossed at tt, 51 codes at slow and 32 at fast, and each bench run was compared with the reference run of
+its corner at every code that both hold.
+
+| corner | predicted codes compared | greatest difference in h | medium codes, greatest difference |
+|---|---|---|---|
+| tt | 105 | 3.0 uV at code 23 (0.012 of a step) | 1.6 uV |
+| slow | 28 | 3.1 uV at code 123 (0.011 of a step) | 1.8 uV |
+| fast | 12 | 1.7 uV at code 63 (0.015 of a step) | 1.3 uV |
+
+## Cost
+
+A corner takes 172 crossings in nine ngspice runs: four crossings for each trip
+point of the 13 fine codes and the 3 near codes, three for each of the 7 medium
+codes, and the 2 repeats of the ramp run. Up to 8 crossings more are allowed
+for trip points crossed again, and the bench fails before it would exceed 180.
+`python3 benches/trim/trim.py --count` prints the limit, and the bench's last
+line gives the count used. ngspice is held to one thread (num_threads), because
+it otherwise takes two.
+
+In a run of `signoff sim` over the three corners at once, on the extracted
+netlist of the layout with 1.4 um trim units, each corner used 172 crossings and
+took 253 s (tt), 259 s (slow) and 261 s (fast). A crossing cost about 1 s
+there, the ramp run about 30 s and the loading of the models about 4 s for each
+run.
 
 ## Ramp and current
 
@@ -59,7 +122,7 @@ The supply current is the mean current of the comparator's vdd pin with the
 input held at zero for 20 us on each branch, averaged over the last 10 us of
 each hold and over both branches. The reference current is not included.
 
-The same run crosses that code's two fine windows again, and the bench fails
+The same run crosses that code's two fine ramps again, and the bench fails
 when either trip point moves by more than 2 uV, since the runs would then not
 hold one circuit or one mismatch sample.
 
@@ -69,8 +132,8 @@ hold one circuit or one mismatch sample.
 |---|---|
 | h_code_min_mv, h_code_max_mv | h at code 0 and at code 127 |
 | h_step1_mv | h at code 1 minus h at code 0 |
-| h_code_N_mv | h at code N, for N = 0 to 127 |
-| code_near5, h_near5_mv | the code whose h is nearest h_target_mv (a tie goes to the lower code), and its h |
+| h_code_N_mv | h at code N, for N = 0 to 127, from the table (column source of trim_table.csv) |
+| code_near5, h_near5_mv | of the three near codes, the one whose h is nearest h_target_mv (a tie goes to the lower code), and its h |
 | asymmetry_mv | (upper + lower) / 2 at that code |
 | overshoot_mv, delay_ns | ramp response at that code |
 | comparator_idd_ua | supply current at zero input, reference current excluded |
