@@ -51,32 +51,30 @@ def input_pair(layout):
                      {"a": "loadp", "b": "loadn"}, "tail", "vss")
 
 
-def inverters(bits, kind):
-    """(drain, gate) of the inverter devices of one kind: trim inverters, then the output chain."""
+def inverters(bits):
+    """(drain, gate) of the inverters of one kind: trim inverters, then the output chain."""
     devices = [(f"trimb{bit}", f"trim[{bit}]") for bit in range(bits)]
     devices += [("buffer", "sense"), ("outn", "buffer"), ("outpb", "buffer"), ("outp", "outpb")]
     return devices
 
 
-def nmos_logic(layout):
-    block = group.new(layout, "asdm_comparator_nlogic", "nfet", "vss")
-    stripes, gates = units(["a", "b"], {"a": ("mirror", "mirror"), "b": ("sense", "mirror")}, "vss")
-    mirror_row = row.build(layout, "asdm_comparator_nlogic_mirror", "nfet", 0.5, 2.0,
-                           row.with_dummies(stripes, gates, "vss", "vss"), "vss")
-    logic_row = row.build(layout, "asdm_comparator_nlogic_inverters", "nfet", 0.5, 0.5,
-                          shared_pairs(inverters(BITS, "nfet"), "vss"), "vss")
-    block.stack([(mirror_row, "vss"), (logic_row, "vss")])
-    return block.finish()
+# output stage of each kind: rail, finger width, stage length and its two units
+STAGES = {
+    "nfet": ("vss", 0.5, 2.0, {"a": ("mirror", "mirror"), "b": ("sense", "mirror")}),
+    "pfet": ("vdd", 1.0, 0.5, {"a": ("mirror", "loadp"), "b": ("sense", "loadn")}),
+}
 
 
-def pmos_logic(layout):
-    block = group.new(layout, "asdm_comparator_plogic", "pfet", "vdd")
-    stripes, gates = units(["a", "b"], {"a": ("mirror", "loadp"), "b": ("sense", "loadn")}, "vdd")
-    stage_row = row.build(layout, "asdm_comparator_plogic_stage", "pfet", 1.0, 0.5,
-                          row.with_dummies(stripes, gates, "vdd", "vdd"), "vdd")
-    logic_row = row.build(layout, "asdm_comparator_plogic_inverters", "pfet", 1.0, 0.5,
-                          shared_pairs(inverters(BITS, "pfet"), "vdd"), "vdd")
-    block.stack([(stage_row, "vdd"), (logic_row, "vdd")])
+def logic(layout, kind):
+    """The output stage of one kind over the inverters of that kind."""
+    rail, w, stage_length, names = STAGES[kind]
+    name = f"asdm_comparator_{kind[0]}logic"
+    block = group.new(layout, name, kind, rail)
+    stripes, gates = units(["a", "b"], names, rail)
+    stage_row = row.build(layout, f"{name}_stage", kind, w, stage_length,
+                          row.with_dummies(stripes, gates, rail, rail), rail)
+    logic_row = row.build(layout, f"{name}_inverters", kind, w, 0.5, shared_pairs(inverters(BITS), rail), rail)
+    block.stack([(stage_row, rail), (logic_row, rail)])
     return block.finish()
 
 
@@ -148,7 +146,7 @@ def build(folder="build/gds"):
     top = layout.create_cell("asdm_comparator")
     # the groups on the load nodes are stacked together to keep their spines short
     trim_msb, trim_lsb = trim_fingers(layout)
-    groups = [tail_bias(layout), nmos_logic(layout), pmos_logic(layout), trim_switches(layout),
+    groups = [tail_bias(layout), logic(layout, "nfet"), logic(layout, "pfet"), trim_switches(layout),
               input_pair(layout), loads(layout), trim_lsb, trim_msb]
     terminals = channel.stack(top, groups)
     # the two load nodes sit at the ends of the inner spines, away from each other
