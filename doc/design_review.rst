@@ -27,7 +27,9 @@ part of the block brings it.
        calibration uses h_loop from alpha and beta minus the nominal overshoot
        of each code. The delay stays a stretch row.
      - trim bench figures overshoot_mv and delay_ns at every corner, project
-       row overshoot (at most 1.2 mV). Equation (2-5) with the drawn
+       row overshoot (at most 1.2 mV). The extracted comparator gives 1.86 to
+       2.57 mV, so the row is open, recorded out of reach with this sizing in
+       doc/studies/overshoot_attempt1.rst to 3. Equation (2-5) with the drawn
        comparator: open (calibration).
    * - R2
      - h of a fixed code scales with absolute temperature, so 22 mV at the top
@@ -37,15 +39,16 @@ part of the block brings it.
      - Seven binary bits, fixed cc equal to dc so that code 0 is near zero,
        code 127 at least 25 mV at tt, step near 5 mV about 0.2 mV at tt.
      - trim bench figures h_code_min_mv and h_code_max_mv at every corner
-       (rows trim_low and trim_high). Code 0 and code 127 over mismatch: open
-       (calibration).
+       (rows trim_low and trim_high, met with 0.14 to 0.37 mV and 20.1 to
+       57.3 mV). Code 0 and code 127 over mismatch: open (calibration).
    * - R3
      - A pmos trim switch driven straight from trim[k] turns off when the bit
        is set, so a higher code gives a smaller h and the bit-weight check
        fails at every corner.
      - blocks calibration
      - Each switch gate is driven through an inverter inside the cell.
-     - project row h_code1_above_code0 at every corner.
+     - project row h_code1_above_code0 at every corner, met with 0.15 to
+       0.36 mV.
    * - R4
      - The nmos loads of Gm1 refer 37 to 148 uV rms to the input over 10 kHz,
        which a transient bench cannot see.

@@ -211,7 +211,7 @@ The test cells are built by ``lavtrimcells.cells.primitives`` and listed in
 ``signoff/primitives.toml``. W is the width of one finger. Mirrors have one
 dummy finger at each end of the row. Pairs have a one-finger dummy device at
 each end of each row. Area and wiring capacitance are the figures of the run
-of ``signoff run signoff/primitives.toml`` that ended in SIGNOFF PASS, with
+of ``signoff run signoff/primitives.toml`` on commit 8acc699, which ended SIGNOFF PASS, with
 drc, lvs and pex passing on all twelve cells. Every cell also passes the
 guard-ring check.
 
@@ -231,85 +231,85 @@ guard-ring check.
      - 1
      - 0.5
      - 2
-     - 36.32
-     - 3.98
+     - 34.23
+     - 3.21
    * - prim_device_n_large
      - nfet, d g s vss
      - 4
      - 2
      - 4
-     - 118.84
-     - 12.14
+     - 115.51
+     - 11.37
    * - prim_device_p_small
      - pfet, d g s vdd
      - 1
      - 0.5
      - 2
-     - 38.74
-     - 9.83
+     - 37.29
+     - 9.07
    * - prim_device_p_large
      - pfet, d g s vdd
      - 4
      - 2
      - 3
-     - 104.65
-     - 25.12
+     - 102.39
+     - 24.37
    * - prim_mirror_n4_small
      - 1:4 nfet mirror, ref out vss
      - 1
      - 2
      - 2 and 8
-     - 220.43
-     - 24.36
+     - 217.73
+     - 23.48
    * - prim_mirror_n4_large
      - 1:4 nfet mirror, ref out vss
      - 2
      - 8
      - 2 and 8
-     - 795.01
-     - 75.03
+     - 791.89
+     - 74.15
    * - prim_mirror_p4_small
      - 1:4 pfet mirror, ref out vdd
      - 1
      - 2
      - 2 and 8
-     - 231.77
-     - 55.39
+     - 229.92
+     - 54.58
    * - prim_mirror_p4_large
      - 1:4 pfet mirror, ref out vdd
      - 2
      - 4
      - 2 and 8
-     - 453.91
-     - 101.82
+     - 451.79
+     - 101.01
    * - prim_pair_n_abba
      - nfet ABBA, inp inn outp outn tail vss
      - 1
      - 1
      - 4 a side
-     - 166.67
-     - 23.61
+     - 163.36
+     - 21.96
    * - prim_pair_p_abba
      - pfet ABBA, inp inn outp outn tail vdd
      - 2
      - 2
      - 4 a side
-     - 287.77
-     - 74.91
+     - 285.25
+     - 73.35
    * - prim_pair_n_cross
      - nfet cross-quad, inp inn outp outn tail vss
      - 1
      - 1
      - 8 a side
-     - 369.14
-     - 53.70
+     - 362.90
+     - 50.46
    * - prim_pair_p_cross
      - pfet cross-quad, inp inn outp outn tail vdd
      - 2
      - 1
      - 4 a side
-     - 337.75
-     - 76.42
+     - 333.05
+     - 73.21
 
 Mirror ratio row
 ----------------

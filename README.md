@@ -52,3 +52,4 @@ substitute is used. pytest is installed from PyPI by .ci/run.
 - doc/library.rst describes the primitives and their test cells.
 - doc/comparator.rst is the comparator's datasheet section.
 - doc/design_review.rst keeps the findings of the design review and what covers them.
+- doc/studies holds the records of the design attempts that a row's out_of_reach names.
