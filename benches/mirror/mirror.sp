@@ -6,6 +6,7 @@ vout out 0 1.4
 xdut ref out 0 prim_mirror_n4_large
 
 .control
+set num_threads=1
 op
 let ratio = -i(vout) / i(vsense)
 let signed = (ratio / 4 - 1) * 100
