@@ -59,10 +59,8 @@ row and is reached by a met2 stub and a via stack. A net that is both a drain
 and a gate (a diode) has one track of each. ``Row.tracks`` maps
 ``("drain", net)`` and ``("gate", net)`` to the height of the track.
 
-With ``shield`` set to the rail, a rail track is drawn between every two
-signal tracks, at twice the pitch, so that neighbouring signals couple to the
-rail and not to each other. The comparator's load nodes use it, because
-coupling between them acts twice over while the latch regenerates.
+``pitch`` sets the track pitch. The comparator's load nodes use 1.5 um,
+because coupling between them acts twice over while the latch regenerates.
 
 Two helpers write the segments:
 

@@ -12,7 +12,6 @@ import klayout.db as db
 from . import guard, route, row
 
 COLUMN_PITCH = 0.74
-RAIL_PITCH = 0.74
 SIDE_ROOM = 1.2
 EXIT = 0.6
 
@@ -71,7 +70,7 @@ class Group:
         # source bars: to the ring on met1, or up to met3 beside the device
         for placed in self.rows:
             r = placed.row
-            bx1, by1, bx2, by2 = r.source_bar
+            _, by1, _, by2 = r.source_bar
             y = placed.y + (by1 + by2) / 2
             if placed.source == self.rail:
                 route.rect(self.cell, "met1", ring_left, placed.y + by1, ring_right, placed.y + by2)

@@ -1,4 +1,4 @@
-"""A row of fingers in one diffusion, each stripe and gate strapped to its net.
+"""A row of fingers in one or more diffusions, each stripe and gate strapped to its net.
 
 Source stripes of the row's source net reach a met1 bar under the diffusion.
 Every other stripe net gets a met3 track below that bar, and every gate net a
@@ -36,16 +36,13 @@ def _um(value):
 SEGMENT_GAP = 0.5
 
 
-def build(layout, name, kind, w, l, segments, source_net, shield=None, pitch=TRACK_PITCH):
+def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH):
     """Draw the row as a new cell from segments of (stripe nets, gate nets), left to right.
-
-    With shield set to a rail net, a track of that net is drawn between every
-    two signal tracks, so that neighbouring signals couple to the rail and not
-    to each other. A wider pitch lowers the coupling between tracks instead.
 
     Each segment is one device in its own diffusion. The Row's tracks map
     ("drain", net) and ("gate", net) to the y of a met3 track that runs the
-    whole row; a net that is both (a diode) has two.
+    whole row; a net that is both (a diode) has two. A pitch wider than the
+    default lowers the coupling between tracks.
     """
     cell = layout.create_cell(name)
     placed = []
@@ -87,14 +84,10 @@ def build(layout, name, kind, w, l, segments, source_net, shield=None, pitch=TRA
             if net != source_net and net not in drain_nets:
                 drain_nets.append(net)
     tracks = {}
-    step = 2 if shield else 1
     for index, net in enumerate(drain_nets):
-        y = bar_bottom - 0.6 - index * step * pitch
+        y = bar_bottom - 0.6 - index * pitch
         route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
         tracks[("drain", net)] = y
-        if shield and index < len(drain_nets) - 1:
-            route.hwire(cell, "met3", left, right, y - pitch, TRACK_WIDTH)
-            tracks[(f"shield_drain{index}", shield)] = y - pitch
     for device, offset, stripe_nets, _ in placed:
         for stripe, net in zip(device.stripes, stripe_nets):
             if net == source_net:
@@ -114,12 +107,9 @@ def build(layout, name, kind, w, l, segments, source_net, shield=None, pitch=TRA
     pad_top = max(_um(pad.top) for device, *_ in placed for pad in device.gates)
     pad_middle = route.snap((_um(first.gates[0].bottom) + _um(first.gates[0].top)) / 2)
     for index, net in enumerate(gate_order):
-        y = pad_top + 0.45 + index * step * pitch
+        y = pad_top + 0.45 + index * pitch
         route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
         tracks[("gate", net)] = y
-        if shield and index < len(gate_order) - 1:
-            route.hwire(cell, "met3", left, right, y + pitch, TRACK_WIDTH)
-            tracks[(f"shield_gate{index}", shield)] = y + pitch
     for device, offset, _, gate_nets in placed:
         for pad, net in zip(device.gates, gate_nets):
             x = offset + _um(pad.left + pad.right) / 2
