@@ -73,6 +73,8 @@ Two helpers write the segments:
    * - ``row.interdigitated(pattern)``
      - stripe and gate labels for units of two fingers that share a drain
        (S D S), one unit for each label of ``pattern``
+   * - ``row.unit_nets(pattern, drains, gates, source)``
+     - the same units with each label's drain and gate mapped to nets
    * - ``row.with_dummies(stripes, gates, rail, source, dummies=1)``
      - the segments with ``dummies`` fingers at each end, wired wholly to
        ``rail``

@@ -5,10 +5,11 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import klayout.db as db
 
 from lavtrimcells.cells import common, primitives
 from lavtrimcells.checks import guardring
-from lavtrimcells.layout import devices, mirror, pair, route, row, tech
+from lavtrimcells.layout import channel, devices, mirror, pair, route, row, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -215,3 +216,35 @@ def test_mirror_bench_without_its_cell_fails(tmp_path):
     code, figures = run_mirror_bench(tmp_path, 4.0, cell="prim_mirror_nokit")
     assert code != 0
     assert "ratio_error_pct" not in figures
+
+
+@pytest.fixture
+def channel_cell():
+    # the fixture holds the layout, which the cell needs alive
+    layout = db.Layout()
+    layout.dbu = 0.001
+    yield layout.create_cell("channel")
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_channel_terminals_a_clearance_apart_pass(order, channel_cell):
+    terminals = {order[0]: [(5.0, 0.0)], order[1]: [(5.0, 0.64)]}
+    spines = channel.route_nets(channel_cell, terminals, 0.0, ["a", "b"])
+    assert set(spines) == {"a", "b"}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_channel_terminals_just_closer_fail(order, channel_cell):
+    terminals = {order[0]: [(5.0, 0.0)], order[1]: [(5.0, 0.635)]}
+    with pytest.raises(ValueError, match="closer than"):
+        channel.route_nets(channel_cell, terminals, 0.0, ["a", "b"])
+
+
+def test_channel_terminals_of_one_net_may_be_close(channel_cell):
+    spines = channel.route_nets(channel_cell, {"a": [(5.0, 0.0), (5.0, 0.3)]}, 0.0, ["a"])
+    assert spines["a"][1] == pytest.approx(-0.5)
+
+
+def test_channel_net_without_an_order_fails(channel_cell):
+    with pytest.raises(ValueError, match="no spine ordered"):
+        channel.route_nets(channel_cell, {"a": [(5.0, 0.0)], "b": [(5.0, 2.0)]}, 0.0, ["a"])

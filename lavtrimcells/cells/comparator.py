@@ -14,10 +14,9 @@ PORTS = ["vdd", "vss", "inp", "inn", "ibias"] + [f"trim[{bit}]" for bit in range
 
 def units(pattern, names, source):
     """Stripe and gate nets of two-finger units; names maps a label to (drain, gate)."""
-    stripes, gates = row.interdigitated(pattern)
-    stripe_nets = [source if label == "source" else names[label][0] for label in stripes]
-    gate_nets = [names[label][1] for label in gates]
-    return stripe_nets, gate_nets
+    drains = {label: drain for label, (drain, _) in names.items()}
+    gates = {label: gate for label, (_, gate) in names.items()}
+    return row.unit_nets(pattern, drains, gates, source)
 
 
 def shared_pairs(devices, source):
@@ -52,7 +51,7 @@ def input_pair(layout):
 
 
 def inverters(bits):
-    """(drain, gate) of the inverters of one kind: trim inverters, then the output chain."""
+    """(drain, gate) of the inverters of either kind: trim inverters, then the output chain."""
     devices = [(f"trimb{bit}", f"trim[{bit}]") for bit in range(bits)]
     devices += [("buffer", "sense"), ("outn", "buffer"), ("outpb", "buffer"), ("outp", "outpb")]
     return devices

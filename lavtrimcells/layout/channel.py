@@ -1,11 +1,11 @@
 """A routing channel beside a column of groups: one met4 spine per net.
 
 Each terminal is a point on met3 at a group's left edge; its met3 stub runs
-left to the spine of its net and drops a via there. Groups must not share a
-terminal height, which holds when they are stacked.
+left to the spine of its net and drops a via there. Terminals of different
+nets must lie a track's clearance apart, which holds when groups are stacked.
 """
 
-from . import route, row
+from . import route, row, tech
 
 SPINE_WIDTH = 0.34
 SPINE_PITCH = 0.74
@@ -21,13 +21,12 @@ def route_nets(cell, terminals, right, order=None):
     missing = [net for net in terminals if net not in nets]
     if missing:
         raise ValueError(f"no spine ordered for {missing}")
-    heights = {}
-    for net, points in terminals.items():
-        for x, y in points:
-            key = round(y, 3)
-            if key in heights and heights[key] != net:
-                raise ValueError(f"{net} and {heights[key]} both have a terminal at y = {y}")
-            heights[key] = net
+    # stubs of different nets run side by side, so they need a track's clearance
+    clearance = row.TRACK_WIDTH + tech.SPACE["met3"]
+    heights = sorted((y, net) for net, points in terminals.items() for _, y in points)
+    for (low, below), (high, above) in zip(heights, heights[1:]):
+        if below != above and high - low < clearance - 1e-9:
+            raise ValueError(f"{below} at y = {low:g} and {above} at y = {high:g} are closer than {clearance:g} um")
     spines = {}
     for index, net in enumerate(nets):
         if net not in terminals:

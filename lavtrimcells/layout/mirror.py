@@ -30,10 +30,7 @@ def mirror(layout, name, kind, w, l, ratio, nets, rail, dummies=1):
         raise ValueError("one net for every branch")
     labels = [chr(ord("a") + index) for index in range(len(ratio))]
     pattern = centroid_order(dict(zip(labels, ratio)))
-    stripes, gates = row.interdigitated(pattern)
-    names = dict(zip(labels, nets))
-    stripe_nets = [rail if label == "source" else names[label] for label in stripes]
-    gate_nets = [nets[0]] * len(gates)
+    stripe_nets, gate_nets = row.unit_nets(pattern, dict(zip(labels, nets)), dict.fromkeys(labels, nets[0]), rail)
     segments = row.with_dummies(stripe_nets, gate_nets, rail, rail, dummies)
     fingers = row.build(layout, f"{name}_row", kind, w, l, segments, rail)
     block = group.new(layout, name, kind, rail)

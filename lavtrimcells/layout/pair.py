@@ -4,9 +4,7 @@ from . import group, row
 
 
 def _segments(pattern, gates, drains, source, rail, dummies):
-    stripes, gate_labels = row.interdigitated(pattern)
-    stripe_nets = [source if label == "source" else drains[label] for label in stripes]
-    gate_nets = [gates[label] for label in gate_labels]
+    stripe_nets, gate_nets = row.unit_nets(pattern, drains, gates, source)
     return row.with_dummies(stripe_nets, gate_nets, rail, source, dummies)
 
 

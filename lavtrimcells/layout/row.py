@@ -135,6 +135,12 @@ def interdigitated(pattern):
     return stripes, gates
 
 
+def unit_nets(pattern, drains, gates, source):
+    """Stripe and gate nets of two-finger units; drains and gates map each label to its net."""
+    stripes, labels = interdigitated(pattern)
+    return [source if label == "source" else drains[label] for label in stripes], [gates[label] for label in labels]
+
+
 def with_dummies(stripe_nets, gate_nets, rail, source, dummies=1):
     """Segments for a row with end dummies wired wholly to the rail.
 
