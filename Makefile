@@ -1,9 +1,11 @@
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = asdm_comparator
+STUDY_SCHEMATICS = study_comparator_a study_comparator_b
+STUDY = benches/comparator_study/study.toml
 CONFIGS = primitives asdm
 
-.PHONY: all build layouts netlists checks signoff test clean
+.PHONY: all build layouts netlists checks signoff test clean study study-netlists
 
 all: build checks signoff
 
@@ -31,3 +33,23 @@ test:
 
 clean:
 	rm -rf build
+
+study-netlists: $(SCHEMATICS:%=build/xschem/%.spice) $(STUDY_SCHEMATICS:%=build/xschem/%.spice)
+
+# the comparator study, outside CI: nominal corners with wiring, then the mismatch samples;
+# signoff sim exits 1 on a missed row, which is a result of the study and does not stop the rest
+study: study-netlists
+	-signoff sim $(STUDY) first single preamp --schematic --samples 0 --out build/study/nominal
+	-signoff sim $(STUDY) first_samples single_samples preamp_samples --schematic --samples 40 --corner slow --at code=0 --out build/study/slow_code0
+	-signoff sim $(STUDY) first_samples single_samples preamp_samples --schematic --samples 40 --corner fast --at code=127 --out build/study/fast_code127
+	-signoff sim $(STUDY) first_samples --schematic --samples 40 --corner tt --at code=15 --out build/study/tt_first
+	-signoff sim $(STUDY) single_samples --schematic --samples 40 --corner tt --at code=11 --out build/study/tt_single
+	-signoff sim $(STUDY) preamp_samples --schematic --samples 40 --corner tt --at code=8 --out build/study/tt_preamp
+	-signoff sim $(STUDY) first_samples --schematic --samples 24 --seed 9001 --corner tt --at code=15 --out build/study/review_first
+	-signoff sim $(STUDY) single_samples --schematic --samples 24 --seed 9001 --corner tt --at code=11 --out build/study/review_single
+	-signoff sim $(STUDY) preamp_samples --schematic --samples 24 --seed 9001 --corner tt --at code=8 --out build/study/review_preamp
+	-signoff sim $(STUDY) preamp --schematic --samples 0 --corner tt,slow --at load_wiring_ff=30,90,120,150 --out build/study/budget_loads
+	-signoff sim $(STUDY) preamp --schematic --samples 0 --corner tt,slow --at coupling_wiring_ff=15,30 --out build/study/budget_coupling
+	-signoff sim $(STUDY) preamp --schematic --samples 0 --corner tt,slow --at preamp_wiring_ff=90 --out build/study/budget_preamp
+	-signoff sim $(STUDY) first preamp --schematic --samples 0 --corner tt --at temp=-40,125 --out build/study/held_temperature
+	-signoff sim $(STUDY) preamp_gain --schematic --samples 0 --out build/study/gain

@@ -381,7 +381,10 @@ Open items
      - unmet, 1.86 to 2.57 mV extracted, out of reach with this sizing after
        three recorded attempts (doc/studies/overshoot_attempt1.rst to 3).
        The extracted netlist with no wiring capacitance gives 0.86 mV at tt,
-       so a comparator with less load-node capacitance is needed.
+       so a comparator with less load-node capacitance is needed. The
+       comparator study (doc/studies/comparator_candidates.rst) chose a
+       preamplifier of gain 4 ahead of the cross-coupled stage for the
+       redraw.
    * - delay at most 20 ns (stretch)
      - unmet, 310 to 429 ns, because the delay is the overshoot over the slope
    * - step near 5 mV

@@ -96,3 +96,89 @@ part of the block brings it.
      - minor
      - The floorplan holds about 225 x 225 um for C_int.
      - open (integrator layout)
+
+Revision 3 of the plan followed the first sign-off of the comparator, two
+cases from a second reading of the plan and one more review pass, which worked
+cases by hand and ran no simulation. The rows below keep the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The drawn comparator overshoots 2.08, 2.57 and 1.86 mV at tt, slow and
+       fast, and the calibration subtracts only the tt value, so h comes out
+       about 10% low at slow.
+     - blocks h_trimmed at slow
+     - Overshoot row kept at 1.2 mV with 0.6 mV at tt as the aim, and the
+       comparator redrawn.
+     - the comparator study (doc/studies/comparator_candidates.rst) picked a
+       preamplifier ahead of the cross-coupled stage, 0.54 to 0.85 mV on its
+       schematic with the wiring budget. The layout is open (redraw).
+   * - R12
+     - Fresh mismatch samples spread h at the nominal code over 2 to 20 codes,
+       wider than the search window of revision 2.
+     - blocks h_trimmed_mc
+     - Every sample searches the whole code range; code 0 at most 4 mV and
+       code 127 at least 6 mV in every sample.
+     - the study's 40 samples on the schematics (code 0 at slow, code 127 at
+       fast, the nominal code at tt). On the layout: open (redraw). The
+       search: open (calibration).
+   * - R13
+     - The calibration derives the integrator slope from 1.0 uA at ibias. A
+       bias block that delivers 1.15 uA leaves h near 5.8 mV before the other
+       errors, and 0.85 uA takes it below 4 mV the same way. The benches feed
+       an exact 1.0 uA, so no row sees it.
+     - erodes h_trimmed on silicon
+     - The measured ibias is an input of the calibration, and a bench
+       calibrates with 1.15 and 0.85 uA while the routine is told 1.0 uA.
+     - open (calibration); the reason of the pending row of the calibration
+       names the runs.
+   * - R14
+     - h at a held code follows absolute temperature. A code found at 27 C
+       gives about 6.6 mV at 125 C and 3.9 mV at -40 C, outside 4 to 6 mV,
+       while the trim rows recalibrate at each corner and stay met.
+     - datasheet, silicon
+     - The calibration runs at power-up and after a change of temperature,
+       and the datasheet gives the span of a held code.
+     - the first comparator's schematic at tt with the code held (the
+       study's held-temperature run). The span bench: open (calibration).
+   * - R15
+     - With the devices alone at 0.86 mV at tt and slow at 1.24 times tt, no
+       wiring target reaches 1.2 mV at slow.
+     - blocks the overshoot row
+     - A schematic study picks a faster comparator before the layout.
+     - the comparator study.
+   * - R16
+     - The trim targets used the corner ratios of revision 2, so code 127 at
+       25 mV at tt gives 14.5 mV at fast, and code 0 at 1.5 mV at tt plus the
+       mismatch part passes 5 mV at slow.
+     - blocks trim_high at fast and code 0 over mismatch at slow
+     - Code 127 at least 30 mV at tt and 18.5 mV at fast, code 0 at most
+       0.6 mV at tt and 4 mV in every sample at slow.
+     - the study's nominal and mismatch runs on the schematics; the layout is
+       open (redraw).
+   * - R17
+     - An error in the assumed slope lands whole in h, so relative to h it
+       grows by h_loop / h.
+     - erodes margin
+     - The budget carries the factor.
+     - open (calibration)
+   * - R18
+     - ibias drifts between test and recalibration, and a 5% drift at 125 C
+       puts the worst part at slow below 4 mV.
+     - erodes margin on silicon
+     - ibias held within 3% or measured again; a bench calibrates with the tt
+       value shifted by 3%.
+     - open (calibration)
+   * - R19
+     - The span of a held code was taken from a nominal part at exactly
+       5.0 mV, while a calibrated extreme sample leaves the window sooner.
+     - minor
+     - The span is measured on calibrated extreme samples.
+     - open (calibration)

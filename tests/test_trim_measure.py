@@ -370,18 +370,6 @@ def test_timestep_too_small_is_an_error():
 
 # the bench driver
 
-@pytest.fixture
-def environment(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    return {
-        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_VDD": "3.3", "SIGNOFF_H_TARGET_MV": "5.0", "SIGNOFF_CORNER": "tt",
-    }
-
-
 def fake_ngspice(folder, script):
     folder.mkdir(exist_ok=True)
     program = folder / "ngspice"

@@ -111,6 +111,7 @@ class Setting:
     netlist: Path
     vdd: float
     target: float
+    template: Path = TEMPLATE
 
 
 @dataclass
@@ -186,7 +187,7 @@ def pwl(pairs):
 
 
 def deck(setting, title, options, control):
-    return Template(TEMPLATE.read_text()).substitute(
+    return Template(setting.template.read_text()).substitute(
         title=title, header=setting.header, netlist=setting.netlist, options=options, control="\n".join(control))
 
 

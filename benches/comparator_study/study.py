@@ -1,0 +1,156 @@
+import csv
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lavtrimcells.measure.trim import MeasureError, hysteresis, number  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim" / "trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+# An earlier sizing of the preamplifier candidate at fast crossed a trip point at the medium rate
+# 4 to 14 uV before its static trip point (code 32, falling), so the trim bench's 5 uV allowance for one crossing
+# voided the fine pass. The study allows 20 uV, under 0.5% of h near 5 mV.
+trim.SPREAD = 20e-6
+
+# wiring that stands for the layout, in fF: (net, other terminal, capacitance); a name in place
+# of a capacitance is a corner parameter, so that the wiring budget can be swept with --at
+FIRST_LAYOUT = [("loadp", "vdd", 184), ("loadn", "vdd", 184), ("loadp", "xdut.loadn", 43)]
+EXPECTED = {
+    "loads": [("loadp", "vdd", "load_wiring_ff"), ("loadn", "vdd", "load_wiring_ff"), ("loadp", "xdut.loadn", "coupling_wiring_ff")],
+    "preamp": [("prep", "vss", "preamp_wiring_ff"), ("pren", "vss", "preamp_wiring_ff"), ("pretail", "vss", 10)],
+    "stage": [("tail", "vss", 20), ("mirror", "vss", 10), ("sense", "vss", 10), ("buffer", "vss", 10),
+              ("outpb", "vss", 10)],
+    "gates": [(f"gate{side}{bit}", "vdd", 5) for bit in range(7) for side in "pn"],
+}
+WIRING = {
+    "asdm_comparator": FIRST_LAYOUT,
+    "study_comparator_a": EXPECTED["loads"] + EXPECTED["stage"] + EXPECTED["gates"],
+    "study_comparator_b": EXPECTED["loads"] + EXPECTED["preamp"] + EXPECTED["stage"] + EXPECTED["gates"],
+}
+INSTANCE = " asdm_comparator\n"
+CONTROL = "\n.control\n"
+
+
+class StudyError(Exception):
+    pass
+
+
+def template(cell, wiring, text):
+    """The trim bench deck with the study cell in place of asdm_comparator and the wiring capacitors added."""
+    if text.count(INSTANCE) != 1 or text.count(CONTROL) != 1:
+        raise StudyError("the trim bench deck no longer has one asdm_comparator instance and one control block")
+    lines = []
+    for index, (net, other, femtofarads) in enumerate(wiring):
+        value = number(f"wiring of {net}", femtofarads)
+        if value <= 0:
+            raise StudyError(f"the wiring of {net} is {value} fF")
+        lines.append(f"cwire{index} xdut.{net} {other} {value:g}f")
+    text = text.replace(INSTANCE, f" {cell}\n")
+    return text.replace(CONTROL, "\n" + "\n".join(["* wiring"] + lines) + CONTROL)
+
+
+def resolved(wiring, environment):
+    """The wiring with each named capacitance taken from its corner parameter."""
+    found = []
+    for net, other, value in wiring:
+        if isinstance(value, str):
+            variable = f"SIGNOFF_{value.upper()}"
+            if not environment.get(variable):
+                raise StudyError(f"the wiring of {net} needs {variable}")
+            value = environment[variable]
+        found.append((net, other, value))
+    return found
+
+
+def near_step(rows, code):
+    """Mean step of h over the codes either side of code, from trim_table.csv rows {code: h_mv}."""
+    below, above = code - 1, code + 1
+    if below not in rows or above not in rows:
+        below, above = max(code - 2, min(rows)), min(code + 2, max(rows))
+        below, above = (code, above) if below not in rows else (below, code) if above not in rows else (below, above)
+    if below == above:
+        raise StudyError(f"no code beside code {code} in the table")
+    return (rows[above] - rows[below]) / (above - below)
+
+
+def read_h(folder):
+    path = folder / "trim_table.csv"
+    if not path.is_file():
+        raise StudyError(f"no {path}")
+    rows = {}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            try:
+                rows[int(row["code"])] = float(row["h_mv"])
+            except (KeyError, TypeError, ValueError):
+                raise StudyError(f"{path} has a row that is not a code and an h: {row}") from None
+    if not rows:
+        raise StudyError(f"{path} has no rows")
+    return rows
+
+
+def whole(text):
+    """A code given as a parameter, which signoff passes as a number such as 12.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"SIGNOFF_CODE {text!r} is not a whole number") from None
+    if not value.is_integer():
+        raise StudyError(f"SIGNOFF_CODE {text!r} is not a whole number")
+    return int(value)
+
+
+def one_code(setting, code, emit):
+    """Both trip points of one code down to the fine pass, for a mismatch sample."""
+    budget = trim.Budget(2 * len(trim.CHAIN) + trim.SPARE)
+    trips = {(code, rising): trim.Trip(code, rising) for rising in (True, False)}
+    trim.run_chain(setting, trips, f"code{code}", budget)
+    upper, lower = trips[(code, True)].crossings["fine"], -trips[(code, False)].crossings["fine"]
+    h, asymmetry = hysteresis(upper, lower, trim.TOLERANCE)
+    emit(f"h_code{code}_sample_mv", h * 1e3)
+    emit("asymmetry_sample_mv", asymmetry * 1e3)
+    return budget.used
+
+
+def main(environment=None, arguments=()):
+    def emit(name, value):
+        figures[name] = value
+        print(trim.figure_line(name, value), flush=True)
+
+    environment = os.environ if environment is None else environment
+    arguments = list(arguments)
+    if len(arguments) != 1 or arguments[0] not in WIRING:
+        print(f"study: name one cell of {', '.join(WIRING)}", file=sys.stderr)
+        return 2
+    cell = arguments[0]
+    figures = {}
+    try:
+        setting = trim.setting(environment)
+        deck = setting.folder / "study.sp"
+        deck.write_text(template(cell, resolved(WIRING[cell], environment), trim.TEMPLATE.read_text()))
+        setting.template = deck
+        if environment.get("SIGNOFF_SEED", ""):
+            if not environment.get("SIGNOFF_CODE"):
+                raise StudyError("a mismatch sample needs SIGNOFF_CODE")
+            code = whole(environment["SIGNOFF_CODE"])
+            if code not in trim.CODES:
+                raise StudyError(f"code {code} is outside 0 to {trim.CODES[-1]}")
+            used = one_code(setting, code, emit)
+        else:
+            used = trim.measure(setting, emit)
+            emit("step_near5_mv", near_step(read_h(setting.folder), figures["code_near5"]))
+    except (trim.BenchError, MeasureError, StudyError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    print(f"note: {cell}, {used} crossings")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -40,9 +40,10 @@ substitute is used. pytest is installed from PyPI by .ci/run.
 | lavtrimcells/layout | primitives: tech, devices, route, row, group, guard, pair, mirror, channel |
 | lavtrimcells/cells | cell generators: the primitives' test cells and the asdm cells |
 | lavtrimcells/checks | the guard-ring layout check |
+| lavtrimcells/schematic.py | writes xschem schematics and symbols from device lists, for generated study cells |
 | xschem | schematics and symbols of the asdm cells |
 | spice | schematics of the primitives' test cells |
-| benches | ngspice decks and their drivers, one folder for each bench |
+| benches | ngspice decks and their drivers, one folder for each bench; benches/comparator_study holds the comparator study |
 | signoff | configurations, the locked specification (asdm.limits.toml) and pending |
 | tests | pytest; cases/ for own inputs, fixtures/ for files from elsewhere, faults/ for planted patches |
 | doc | datasheet sections, library manual, design review |
@@ -52,4 +53,6 @@ substitute is used. pytest is installed from PyPI by .ci/run.
 - doc/library.rst describes the primitives and their test cells.
 - doc/comparator.rst is the comparator's datasheet section.
 - doc/design_review.rst keeps the findings of the design review and what covers them.
-- doc/studies holds the records of the design attempts that a row's out_of_reach names.
+- doc/studies holds the records of the design attempts that a row's out_of_reach names,
+  and the comparator study (doc/studies/comparator_candidates.rst), which
+  `make study` reruns outside CI.
