@@ -77,6 +77,8 @@ comparator. The gain is the square root of the pair's W/L over the loads'
 W/L, less the loads' body effect, and holds over the corners because both
 are nmos in saturation.
 
+The table is from the deck benches/comparator_study/gain.sp (build/study/gain).
+
 .. list-table::
    :header-rows: 1
 
@@ -84,10 +86,14 @@ are nmos in saturation.
      - tt
      - slow
      - fast
-   * - preamplifier gain
+   * - preamplifier gain, from a DC sweep of +-1 mV
      - 4.00
      - 3.99
      - 4.00
+   * - the same, pair gm over the load's gm, gmbs and gds
+     - 3.99
+     - 3.99
+     - 3.98
    * - preamplifier output common mode (V)
      - 1.53
      - 1.21
@@ -463,11 +469,14 @@ What the redraw must hold
   extraction, and an eighth group of half weight.
 - The trim bench's allowance for one crossing. An earlier sizing of candidate
   b (cc of 11.6 um, each device of several fingers written as one) at fast
-  crossed the falling trip point of code 32 at the medium rate 4 to 14 uV before its static
-  trip point, which a hold at fixed levels put between -10.78 and -10.79 mV,
-  so the fine pass of the trim bench missed its ramp. The study bench allows
-  20 uV. The signed-off trim bench still allows 5 uV and will fail the same
-  way on the redrawn comparator until that is settled.
+  crossed the falling trip point of code 32 at the medium rate 4 to 14 uV
+  before its static trip point, which a hold at fixed levels put between
+  -10.78 and -10.79 mV, so the fine pass of the trim bench missed its ramp.
+  The study bench allows 20 uV. A run of the trim bench with its own 5 uV on
+  the chosen sizing, with the benched wiring, passed at tt and slow and failed
+  at fast on the rising trip point of code 32 in the same way (a single run
+  outside ``make study``). The signed-off trim bench will therefore fail on
+  the redrawn comparator at fast until its allowance is settled.
 - h at code 0 of 1.48 mV at slow and zero at fast, with the weight ratio of
   the first two bits at 2.7 at fast. A lower cc ratio lowers the first and
   raises the second.

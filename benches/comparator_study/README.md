@@ -11,6 +11,7 @@ of it is part of CI or of a signed-off configuration.
 | study.py | the study bench, a command bench of study.toml |
 | study.toml | a signoff configuration for `signoff sim` only: the corners, the three benches, the rows of the study's targets |
 | hand.py | the hand estimate of the overshoot from the load-node capacitance, swing and transconductance |
+| gain.sp | the preamplifier gain of candidate b, from a DC sweep and from the device conductances at the operating point |
 
 `make study` writes the netlists and runs every simulation of the record, each
 into its own folder under build/study. signoff sim exits 1 when a row of the
