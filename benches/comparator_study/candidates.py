@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lavtrimcells.schematic import Device, schematic, spice, symbol  # noqa: E402
+from lavtrimcells.schematic import Device, schematic, symbol  # noqa: E402
 
 BITS = 7
 PORTS = [("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("ibias", "inout"),

@@ -69,14 +69,12 @@ def resolved(wiring, environment):
 
 
 def near_step(rows, code):
-    """Mean step of h over the codes either side of code, from trim_table.csv rows {code: h_mv}."""
-    below, above = code - 1, code + 1
-    if below not in rows or above not in rows:
-        below, above = max(code - 2, min(rows)), min(code + 2, max(rows))
-        below, above = (code, above) if below not in rows else (below, code) if above not in rows else (below, above)
-    if below == above:
-        raise StudyError(f"no code beside code {code} in the table")
-    return (rows[above] - rows[below]) / (above - below)
+    """Mean step of h over the near codes of code (trim.near_codes), from trim_table.csv rows {code: h_mv}."""
+    near = trim.near_codes(code)
+    missing = [each for each in near if each not in rows]
+    if missing:
+        raise StudyError(f"the table has no h at code {' '.join(map(str, missing))} beside code {code}")
+    return (rows[near[-1]] - rows[near[0]]) / (near[-1] - near[0])
 
 
 def read_h(folder):
