@@ -1,11 +1,11 @@
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS = asdm_comparator
-STUDY_SCHEMATICS = study_comparator_a study_comparator_b
+STUDY_SCHEMATICS = study_comparator_first study_comparator_a study_comparator_b
 STUDY = benches/comparator_study/study.toml
 CONFIGS = primitives asdm
 
-.PHONY: all build layouts netlists checks signoff test clean study study-netlists
+.PHONY: all build layouts netlists checks signoff test clean study study-netlists characterise
 
 all: build checks signoff
 
@@ -53,3 +53,18 @@ study: study-netlists
 	-signoff sim $(STUDY) preamp --schematic --samples 0 --corner tt,slow --at preamp_wiring_ff=90 --out build/study/budget_preamp
 	-signoff sim $(STUDY) first preamp --schematic --samples 0 --corner tt --at temp=-40,125 --out build/study/held_temperature
 	-signoff sim $(STUDY) preamp_gain --schematic --samples 0 --out build/study/gain
+
+# the comparator over mismatch on its extracted layout, outside CI: h at code 0, at the nominal code
+# nearest 5 mV of each corner and at the top code over 40 samples, the whole trim bench over 10
+# samples at tt, and the review draw of the study, after make build; a missed figure is a result and does not stop the rest
+CHARACTERISE = benches/trim/characterise.toml
+NEAR_TT ?= 16
+NEAR_SLOW ?= 13
+NEAR_FAST ?= 21
+characterise:
+	-signoff sim $(CHARACTERISE) hand --schematic --samples 0 --out build/characterise/hand
+	-signoff sim $(CHARACTERISE) trim --samples 40 --corner tt --at code=0,$(NEAR_TT),255 --out build/characterise/tt
+	-signoff sim $(CHARACTERISE) trim --samples 40 --corner slow --at code=0,$(NEAR_SLOW),255 --out build/characterise/slow
+	-signoff sim $(CHARACTERISE) trim --samples 40 --corner fast --at code=0,$(NEAR_FAST),255 --out build/characterise/fast
+	-signoff sim $(CHARACTERISE) trim --samples 10 --corner tt --at table=1 --out build/characterise/table
+	-signoff sim $(CHARACTERISE) trim --samples 24 --seed 9001 --corner tt --at code=$(NEAR_TT) --out build/characterise/review

@@ -62,6 +62,15 @@ and a gate (a diode) has one track of each. ``Row.tracks`` maps
 ``pitch`` sets the track pitch. The comparator's load nodes use 1.5 um,
 because coupling between them acts twice over while the latch regenerates.
 
+A stripe net of ``None`` is left unwired. It is the shared diffusion between
+two fingers in series, such as the two devices of a stack. The gates of a net
+named in ``local`` are joined on met1 to the stripe of the same net beside
+them and get no gate track. A diode-connected unit then needs no wiring of its
+own above the row. A local gate with no stripe of its net beside it raises
+``ValueError``. With ``partial=True`` a track ends 0.3 um past its net's last
+via instead of at the row's end, and ``Row.ends`` gives each track's right
+end. Nets whose fingers sit at the left end of such a row keep short tracks.
+
 Two helpers write the segments:
 
 .. list-table::
@@ -101,8 +110,10 @@ and ``Group.add(row, x, y, source)`` places one row anywhere.
   at least 0.6 um past it. A net on more than one track is joined by a met2
   column on the left, outside the ring.
 
-``Group.terminals`` maps each signal net to the (x, y) left ends of its met3
-tracks and the rail to the ring's outer box. ``guard.ring(cell, region, kind)``
+``Group.finish(join=False)`` leaves out the met2 columns, for a block whose
+channel joins every track of a net anyway. ``Group.terminals`` maps each
+signal net to the (x, y) left ends of its met3 tracks and the rail to the
+ring's outer box. ``guard.ring(cell, region, kind)``
 draws a ring alone.
 
 Channels
@@ -114,8 +125,13 @@ their left edges aligned, ties each group's rail up to met3 at the bottom-left
 corner of its ring, and returns the left terminals of every net.
 ``channel.route_nets(top, terminals, right, order)`` draws one met4 spine for
 each net, left of ``right`` in the given order at 0.74 um pitch, and runs each
-terminal's met3 stub left to its spine. Two groups must not share a terminal
-height, which stacking ensures. The block labels its ports on the spines.
+terminal's met3 stub left to its spine. An entry of ``order`` that names no
+net (``None``) leaves its slot empty, which puts space beside a spine. An
+entry that is a tuple of nets puts them in one slot, which suits nets in
+different groups. Their spines must then lie at least a met4 space apart
+along the slot, or ``ValueError`` is raised. Two
+groups must not share a terminal height, which stacking ensures. The block
+labels its ports on the spines.
 
 Pairs
 -----
@@ -136,7 +152,17 @@ style="abba", dummies=1)`` draws a matched pair of two-finger units.
      - two rows, a b over b a, ``units`` units a side in each row
 
 The end dummies of a pair are separate devices on the rail, because the
-source of a pair is a signal net.
+source of a pair is a signal net. ``pair.rows`` with the same arguments
+returns the rows alone, so that a group can hold a pair beside other rows.
+Both take ``pitch`` for the rows' tracks.
+
+``pair.preamp(layout, name, w, l, units, load_w, load_l, gates, drains,
+source, supply, rail)`` draws an nmos preamplifier in one ring: an ABBA pair
+and a row with one diode-connected nmos load on each drain. The loads have
+their gate and drain at ``supply`` and share that diffusion, and their
+sources are the pair's drains. The gain is the square root of the pair's W/L
+over the load's W/L, less the load's body effect, so it holds over the
+corners. ``pair.preamp_rows`` returns its rows.
 
 Mirrors
 -------

@@ -82,7 +82,7 @@ def test_trim_groups_are_binary_in_equal_fingers(candidates):
 
 def test_template_puts_the_cell_and_its_wiring_in_the_trim_deck(study):
     text = study.template("study_comparator_b", [("loadp", "vdd", 60), ("loadp", "xdut.loadn", 5)], study.trim.TEMPLATE.read_text())
-    assert " study_comparator_b\n" in text and " asdm_comparator\n" not in text
+    assert " trim0 outp outn study_comparator_b\n" in text and "outn asdm_comparator" not in text
     assert "cwire0 xdut.loadp vdd 60f" in text and "cwire1 xdut.loadp xdut.loadn 5f" in text
     assert text.index("cwire1") < text.index(".control")
 
@@ -101,7 +101,7 @@ def test_wiring_that_is_not_a_positive_number_fails(study, value):
 def test_named_wiring_comes_from_the_corner_parameters(study, environment):
     wiring = study.resolved(study.WIRING["study_comparator_b"], environment)
     assert ("loadp", "vdd", "60.0") in wiring and ("loadp", "xdut.loadn", "5.0") in wiring and ("prep", "vss", "30.0") in wiring
-    assert study.resolved(study.WIRING["asdm_comparator"], {}) == study.FIRST_LAYOUT
+    assert study.resolved(study.WIRING["study_comparator_first"], {}) == study.FIRST_LAYOUT
 
 
 def test_named_wiring_without_its_parameter_fails(study, environment):
@@ -150,9 +150,9 @@ def test_nominal_run_gives_the_trim_figures_and_the_step(study, capsys, environm
     monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
     code, figures, err = run(study, capsys, environment)
     assert code == 0, err
-    assert figures["code_near5"] == "22"
-    # the model's h rises by 0.22 mV less 0.8 uV per code, so 0.2028 mV at code 22
-    assert float(figures["step_near5_mv"]) == pytest.approx(0.2028, abs=1e-3)
+    assert figures["code_near5"] == "44"
+    # the model's h rises by 0.11 mV less 0.2 uV per code, so 0.1012 mV at code 44
+    assert float(figures["step_near5_mv"]) == pytest.approx(0.1012, abs=1e-3)
     assert "cwire" in (Path(environment["SIGNOFF_DIR"]) / "study.sp").read_text()
 
 
@@ -166,7 +166,7 @@ def test_mismatch_sample_gives_h_at_its_code(study, capsys, environment, tmp_pat
 
 
 @pytest.mark.parametrize("value, words", [("", "needs SIGNOFF_CODE"), ("x", "whole number"), ("2.5", "whole number"),
-                                          ("128", "outside"), ("-1", "outside")])
+                                          ("128", "not a code of 0 to 127"), ("-1", "not a code")])
 def test_mismatch_sample_with_a_bad_code_fails(study, capsys, environment, value, words):
     environment.update(SIGNOFF_SEED="3", SIGNOFF_CODE=value)
     code, figures, err = run(study, capsys, environment)

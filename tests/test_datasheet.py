@@ -25,7 +25,7 @@ def write_table(folder, codes, scale):
 
 def test_three_corners_are_merged_in_order(tmp_path):
     for corner, scale in (("tt", 1.0), ("slow", 2.0), ("fast", 0.5)):
-        write_table(tmp_path / "run" / corner, range(128), scale)
+        write_table(tmp_path / "run" / corner, range(256), scale)
     target = tmp_path / "table.csv"
     load().main(tmp_path / "run", target, "a test run")
     lines = target.read_text().splitlines()
@@ -33,17 +33,17 @@ def test_three_corners_are_merged_in_order(tmp_path):
     rows = list(csv.reader(lines[1:]))
     assert rows[0][:4] == ["code", "h_tt_mv", "h_slow_mv", "h_fast_mv"]
     assert rows[11][:4] == ["10", "10.0", "20.0", "5.0"]
-    assert len(rows) == 129
+    assert len(rows) == 257
 
 
 def test_a_missing_code_fails(tmp_path):
     for corner in ("tt", "slow", "fast"):
-        write_table(tmp_path / "run" / corner, [code for code in range(128) if corner != "slow" or code != 64], 1.0)
-    with pytest.raises(SystemExit, match="does not hold codes 0 to 127"):
+        write_table(tmp_path / "run" / corner, [code for code in range(256) if corner != "slow" or code != 64], 1.0)
+    with pytest.raises(SystemExit, match="does not hold codes 0 to 255"):
         load().main(tmp_path / "run", tmp_path / "table.csv", "a test run")
 
 
 def test_a_missing_corner_fails(tmp_path):
-    write_table(tmp_path / "run" / "tt", range(128), 1.0)
+    write_table(tmp_path / "run" / "tt", range(256), 1.0)
     with pytest.raises(FileNotFoundError):
         load().main(tmp_path / "run", tmp_path / "table.csv", "a test run")

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from lavtrimcells.cells import common, primitives
 from lavtrimcells.checks import guardring
-from lavtrimcells.layout import channel, devices, mirror, pair, route, row, tech
+from lavtrimcells.layout import channel, devices, group, mirror, pair, route, row, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -248,3 +248,104 @@ def test_channel_terminals_of_one_net_may_be_close(channel_cell):
 def test_channel_net_without_an_order_fails(channel_cell):
     with pytest.raises(ValueError, match="no spine ordered"):
         channel.route_nets(channel_cell, {"a": [(5.0, 0.0)], "b": [(5.0, 2.0)]}, 0.0, ["a"])
+
+
+# row options
+
+@needs_magic
+def test_a_stripe_of_no_net_gets_no_track():
+    built = row.build(common.new_layout(), "r", "pfet", 0.45, 0.5, [(["s", None, "d"], ["g", "g"])], "s")
+    assert set(built.tracks) == {("drain", "d"), ("gate", "g")}
+
+
+@needs_magic
+def test_local_gates_join_their_stripe_and_get_no_track():
+    segments = [(["s", "d", "s", "e", "s"], ["d", "d", "g", "g"])]
+    built = row.build(common.new_layout(), "r", "pfet", 0.5, 0.5, segments, "s", local=("d",))
+    assert set(built.tracks) == {("drain", "d"), ("drain", "e"), ("gate", "g")}
+    plain = row.build(common.new_layout(), "q", "pfet", 0.5, 0.5, segments, "s")
+    assert ("gate", "d") in plain.tracks
+
+
+@needs_magic
+def test_local_gate_without_its_stripe_beside_fails():
+    with pytest.raises(ValueError, match="no stripe of its net beside it"):
+        row.build(common.new_layout(), "r", "pfet", 0.5, 0.5, [(["s", "e", "s"], ["d", "d"])], "s", local=("d",))
+
+
+@needs_magic
+def test_pair_rows_of_each_style():
+    nets = ({"a": "inp", "b": "inn"}, {"a": "outn", "b": "outp"})
+    assert len(pair.rows(common.new_layout(), "p", "nfet", 1.0, 1.0, 2, *nets, "tail", "vss")) == 1
+    assert len(pair.rows(common.new_layout(), "q", "nfet", 1.0, 1.0, 1, *nets, "tail", "vss", style="cross")) == 2
+
+
+@needs_magic
+def test_preamp_rows_put_the_loads_on_the_pair_outputs():
+    built = pair.preamp_rows(common.new_layout(), "a", 1.0, 1.0, 2, 0.5, 2.0, {"a": "inp", "b": "inn"},
+                             {"a": "outn", "b": "outp"}, "tail", "vdd", "vss")
+    assert [source for _, source in built] == ["tail", "vdd"]
+    loads = built[1][0]
+    assert {net for side, net in loads.tracks if side == "drain"} == {"outn", "outp", "vss"}
+    assert {net for side, net in loads.tracks if side == "gate"} == {"vdd", "vss"}
+
+
+@needs_magic
+@pytest.mark.parametrize("join, columns", [(True, 1), (False, 0)])
+def test_group_joins_the_tracks_of_a_net_only_when_asked(join, columns):
+    layout = common.new_layout()
+    rows = [(row.build(layout, f"s{index}", "pfet", 0.5, 0.5, [(["vdd", "d", "vdd"], ["g", "g"])], "vdd"), "vdd") for index in range(2)]
+    block = group.new(layout, "h", "pfet", "vdd")
+    block.stack(rows)
+    finished = block.finish(join=join)
+    assert len(finished.terminals["d"]) == 2
+    met2 = db.Region(finished.cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met2"])))
+    outside = met2 & db.Region(route.box(finished.bbox[0], finished.bbox[1], finished.ring.outer[0], finished.bbox[3]))
+    assert (outside.count() > 0) == bool(columns)
+
+
+def test_channel_slot_of_no_net_stays_empty(channel_cell):
+    terminals = {"a": [(5.0, 0.0)], "b": [(5.0, 2.0)]}
+    packed = channel.route_nets(channel_cell, terminals, 0.0, ["a", "b"])
+    spaced = channel.route_nets(channel_cell, terminals, 0.0, ["a", None, "b"])
+    assert spaced["b"][0] == packed["b"][0]
+    assert spaced["a"][0] == pytest.approx(packed["a"][0] - channel.SPINE_PITCH)
+
+
+def test_channel_slot_shared_by_nets_apart_along_it(channel_cell):
+    terminals = {"a": [(5.0, 0.0)], "b": [(5.0, 2.0)], "c": [(5.0, 1.0)]}
+    spines = channel.route_nets(channel_cell, terminals, 0.0, [("a", "b"), "c"])
+    assert spines["a"][0] == spines["b"][0] != spines["c"][0]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_channel_slot_shared_by_overlapping_nets_fails(order, channel_cell):
+    terminals = {"a": [(5.0, 0.0), (5.0, 3.0)], "b": [(5.0, 1.0)]}
+    with pytest.raises(ValueError, match="overlap in their shared slot"):
+        channel.route_nets(channel_cell, terminals, 0.0, [order])
+
+
+@pytest.mark.parametrize("gap, fails", [(1.245, True), (1.25, False)])
+def test_channel_shared_slot_needs_a_metal_space_between_spines(gap, fails, channel_cell):
+    # each spine reaches 0.5 um past its last terminal, and met4 needs 0.3 um between them
+    terminals = {"a": [(5.0, 0.0)], "b": [(5.0, gap + 0.05)]}
+    if fails:
+        with pytest.raises(ValueError, match="overlap"):
+            channel.route_nets(channel_cell, terminals, 0.0, [("a", "b")])
+    else:
+        assert channel.route_nets(channel_cell, terminals, 0.0, [("a", "b")])["b"][1] == pytest.approx(gap - 0.45)
+
+
+def test_channel_net_missing_from_a_shared_slot_fails(channel_cell):
+    with pytest.raises(ValueError, match="no spine ordered"):
+        channel.route_nets(channel_cell, {"a": [(5.0, 0.0)], "b": [(5.0, 2.0)]}, 0.0, [("a", None)])
+
+
+@needs_magic
+def test_partial_tracks_end_at_their_last_via():
+    segments = [(["s", "d", "s"], ["g", "g"]), (["s", "e", "s"], ["h", "h"])]
+    full = row.build(common.new_layout(), "r", "pfet", 0.5, 0.5, segments, "s")
+    short = row.build(common.new_layout(), "q", "pfet", 0.5, 0.5, segments, "s", partial=True)
+    assert full.ends[("gate", "g")] == full.right == full.ends[("gate", "h")]
+    assert short.ends[("gate", "g")] < short.ends[("gate", "h")] <= short.right
+    assert short.ends[("drain", "d")] < short.ends[("gate", "h")]

@@ -446,7 +446,7 @@ def test_figures_are_printed_as_name_equals_number():
 
 def test_prediction_of_the_codes_between_the_measured_ones():
     bench = load_bench()
-    level = lambda code: 0.3e-3 + 0.25e-3 * code - 0.4e-6 * code ** 2
+    level = lambda code: 0.3e-3 + 0.125e-3 * code - 0.1e-6 * code ** 2
     measured = bench.FINE_CODES + bench.MEDIUM_CODES
     others = [code for code in bench.CODES if code not in measured]
     predicted = bench.predictions({code: level(code) for code in measured}, others)
@@ -456,7 +456,7 @@ def test_prediction_of_the_codes_between_the_measured_ones():
 
 def test_prediction_needs_the_end_codes():
     bench = load_bench()
-    known = {code: 1e-3 * code for code in range(1, 127)}
+    known = {code: 1e-3 * code for code in range(1, 255)}
     with pytest.raises(MeasureError, match="outside the knots"):
         bench.predictions(known, [0])
 
@@ -519,7 +519,7 @@ def test_near_codes_stay_inside_the_range():
     bench = load_bench()
     assert bench.near_codes(20) == [19, 20, 21]
     assert bench.near_codes(0) == [0, 1, 2]
-    assert bench.near_codes(127) == [125, 126, 127]
+    assert bench.near_codes(255) == [253, 254, 255]
 
 
 def test_budget_just_at_its_limit_passes_and_one_more_fails():
@@ -533,7 +533,7 @@ def test_budget_just_at_its_limit_passes_and_one_more_fails():
 
 def test_crossing_count_is_fixed():
     bench = load_bench()
-    assert bench.PLANNED == 2 * (4 * 13 + 3 * 7 + 4 * 3) + 2 == 172
+    assert bench.PLANNED == 2 * (4 * 14 + 3 * 7 + 4 * 3) + 2 == 180
     assert bench.CROSSINGS == bench.PLANNED + bench.SPARE
 
 
@@ -603,7 +603,7 @@ OFFSET = 10e-6
 
 
 def h(code):
-    return 0.3e-3 + 0.22e-3 * code - 0.4e-6 * code ** 2
+    return 0.3e-3 + 0.11e-3 * code - 0.1e-6 * code ** 2
 
 
 def simulate(pairs, code, stop):
@@ -670,7 +670,7 @@ def model_ngspice(folder):
 
 def model_fine(code, rising):
     """The fine crossing of the model comparator along the sweep direction."""
-    h = 0.3e-3 + 0.22e-3 * code - 0.4e-6 * code ** 2
+    h = 0.3e-3 + 0.11e-3 * code - 0.1e-6 * code ** 2
     return h + (10e-6 if rising else -10e-6) + 9.1e-6 * 3.0 ** 0.6667
 
 
@@ -687,19 +687,19 @@ def test_bench_on_a_model_comparator(capsys, environment, tmp_path, monkeypatch)
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert f"note: {bench.PLANNED} crossings of at most {bench.CROSSINGS}" in out
 
-    # nearest code to 5 mV: h(21) = 4.744 mV, h(22) = 4.946 mV, h(23) = 5.149 mV
-    assert figures["code_near5"] == "22"
-    assert float(figures["h_near5_mv"]) == pytest.approx((model_fine(22, True) + model_fine(22, False)) / 2 * 1e3, abs=1e-4)
+    # nearest code to 5 mV: h(43) = 4.845 mV, h(44) = 4.946 mV, h(45) = 5.048 mV
+    assert figures["code_near5"] == "44"
+    assert float(figures["h_near5_mv"]) == pytest.approx((model_fine(44, True) + model_fine(44, False)) / 2 * 1e3, abs=1e-4)
     assert float(figures["asymmetry_mv"]) == pytest.approx(0.010, abs=1e-4)
     assert float(figures["h_code_min_mv"]) == pytest.approx((model_fine(0, True) + model_fine(0, False)) / 2 * 1e3, abs=1e-4)
-    assert len([name for name in figures if name.startswith("h_code_") and name[7:-3].isdigit()]) == 128
+    assert len([name for name in figures if name.startswith("h_code_") and name[7:-3].isdigit()]) == 256
 
     table = read_table(Path(environment["SIGNOFF_DIR"]))
     sources = {code: row["source"] for code, row in table.items()}
-    assert {code for code, source in sources.items() if source == "fine"} == set(bench.FINE_CODES) | {21, 22, 23}
+    assert {code for code, source in sources.items() if source == "fine"} == set(bench.FINE_CODES) | {43, 44, 45}
     assert {code for code, source in sources.items() if source == "medium"} == set(bench.MEDIUM_CODES)
-    assert len([source for source in sources.values() if source == "predicted"]) == 128 - 13 - 7 - 3
-    step = 0.22e-3 - 0.8e-6 * 127
+    assert len([source for source in sources.values() if source == "predicted"]) == 256 - 14 - 7 - 3
+    step = 0.11e-3 - 0.2e-6 * 255
     for code, row in table.items():
         assert float(row["upper_mv"]) * 1e-3 == pytest.approx(model_fine(code, True), abs=step / 10)
         assert -float(row["lower_mv"]) * 1e-3 == pytest.approx(model_fine(code, False), abs=step / 10)
@@ -786,3 +786,32 @@ def test_nominal_run_has_an_empty_seed(capsys, environment, tmp_path, monkeypatc
     environment["SIGNOFF_SEED"] = ""
     code, out, err = run_bench(capsys, environment)
     assert code == 1
+
+
+def test_mismatch_sample_with_a_code_gives_its_trip_points(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    environment.update(SIGNOFF_SEED="3", SIGNOFF_CODE="200.0")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    expected = (model_fine(200, True) + model_fine(200, False)) / 2 * 1e3
+    assert float(figures["h_code200_sample_mv"]) == pytest.approx(expected, abs=1e-4)
+    assert "comparator_idd_sample_ua" not in figures and "code_near5" not in figures
+
+
+@pytest.mark.parametrize("value, words", [("x", "whole number"), ("2.5", "whole number"), ("256", "not a code of 0 to 255"),
+                                          ("-1", "not a code")])
+def test_mismatch_sample_with_a_bad_code_fails(capsys, environment, value, words):
+    environment.update(SIGNOFF_SEED="3", SIGNOFF_CODE=value)
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1 and out == ""
+    assert words in err
+
+
+def test_mismatch_sample_with_the_table_runs_the_whole_bench(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    environment.update(SIGNOFF_SEED="3", SIGNOFF_TABLE="1.0", SIGNOFF_CODE="0.0")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    assert "overshoot_mv = " in out and "code_near5 = 44" in out
+    assert "whole table" in out

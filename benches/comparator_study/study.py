@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lavtrimcells.measure.trim import MeasureError, hysteresis, number  # noqa: E402
+from lavtrimcells.measure.trim import MeasureError, number  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim" / "trim.py")
 trim = importlib.util.module_from_spec(spec)
@@ -17,6 +17,15 @@ spec.loader.exec_module(trim)
 # 4 to 14 uV before its static trip point (code 32, falling), so the trim bench's 5 uV allowance for one crossing
 # voided the fine pass. The study allows 20 uV, under 0.5% of h near 5 mV.
 trim.SPREAD = 20e-6
+
+# The study's cells have the seven trim bits and the code table of the trim bench at the time of the study.
+trim.BITS = 7
+trim.CODES = range(128)
+trim.FINE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
+trim.MEDIUM_CODES = (24, 40, 56, 72, 88, 104, 120)
+trim.PLANNED = 2 * (len(trim.CHAIN) * len(trim.FINE_CODES) + (len(trim.CHAIN) - 1) * len(trim.MEDIUM_CODES)
+                    + len(trim.CHAIN) * trim.NEAR) + 2
+trim.CROSSINGS = trim.PLANNED + trim.SPARE
 
 # wiring that stands for the layout, in fF: (net, other terminal, capacitance); a name in place
 # of a capacitance is a corner parameter, so that the wiring budget can be swept with --at
@@ -29,11 +38,11 @@ EXPECTED = {
     "gates": [(f"gate{side}{bit}", "vdd", 5) for bit in range(7) for side in "pn"],
 }
 WIRING = {
-    "asdm_comparator": FIRST_LAYOUT,
+    "study_comparator_first": FIRST_LAYOUT,
     "study_comparator_a": EXPECTED["loads"] + EXPECTED["stage"] + EXPECTED["gates"],
     "study_comparator_b": EXPECTED["loads"] + EXPECTED["preamp"] + EXPECTED["stage"] + EXPECTED["gates"],
 }
-INSTANCE = " asdm_comparator\n"
+INSTANCE = " trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn asdm_comparator\n"
 CONTROL = "\n.control\n"
 
 
@@ -51,7 +60,7 @@ def template(cell, wiring, text):
         if value <= 0:
             raise StudyError(f"the wiring of {net} is {value} fF")
         lines.append(f"cwire{index} xdut.{net} {other} {value:g}f")
-    text = text.replace(INSTANCE, f" {cell}\n")
+    text = text.replace(INSTANCE, f" trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn {cell}\n")
     return text.replace(CONTROL, "\n" + "\n".join(["* wiring"] + lines) + CONTROL)
 
 
@@ -93,29 +102,6 @@ def read_h(folder):
     return rows
 
 
-def whole(text):
-    """A code given as a parameter, which signoff passes as a number such as 12.0."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"SIGNOFF_CODE {text!r} is not a whole number") from None
-    if not value.is_integer():
-        raise StudyError(f"SIGNOFF_CODE {text!r} is not a whole number")
-    return int(value)
-
-
-def one_code(setting, code, emit):
-    """Both trip points of one code down to the fine pass, for a mismatch sample."""
-    budget = trim.Budget(2 * len(trim.CHAIN) + trim.SPARE)
-    trips = {(code, rising): trim.Trip(code, rising) for rising in (True, False)}
-    trim.run_chain(setting, trips, f"code{code}", budget)
-    upper, lower = trips[(code, True)].crossings["fine"], -trips[(code, False)].crossings["fine"]
-    h, asymmetry = hysteresis(upper, lower, trim.TOLERANCE)
-    emit(f"h_code{code}_sample_mv", h * 1e3)
-    emit("asymmetry_sample_mv", asymmetry * 1e3)
-    return budget.used
-
-
 def main(environment=None, arguments=()):
     def emit(name, value):
         figures[name] = value
@@ -136,10 +122,7 @@ def main(environment=None, arguments=()):
         if environment.get("SIGNOFF_SEED", ""):
             if not environment.get("SIGNOFF_CODE"):
                 raise StudyError("a mismatch sample needs SIGNOFF_CODE")
-            code = whole(environment["SIGNOFF_CODE"])
-            if code not in trim.CODES:
-                raise StudyError(f"code {code} is outside 0 to {trim.CODES[-1]}")
-            used = one_code(setting, code, emit)
+            used = trim.one_code(setting, trim.whole(environment["SIGNOFF_CODE"]), emit)
         else:
             used = trim.measure(setting, emit)
             emit("step_near5_mv", near_step(read_h(setting.folder), figures["code_near5"]))

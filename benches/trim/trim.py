@@ -27,8 +27,8 @@ from lavtrimcells.measure.trim import (  # noqa: E402
 )
 
 TEMPLATE = Path(__file__).with_name("trim.sp")
-CODES = range(128)
-BITS = 7
+BITS = 8
+CODES = range(2 ** BITS)
 
 # locate range, beyond the widest trip point expected
 SPAN = 0.1
@@ -92,8 +92,8 @@ SPREAD = 5e-6
 # Codes crossed down to the fine pass, and codes crossed down to the medium pass whose fine
 # crossing is inferred from the lag ratio of the fine codes. h bends most at the low codes,
 # so the fine codes are dense there. Every other code is predicted from these.
-FINE_CODES = (0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112, 127)
-MEDIUM_CODES = (24, 40, 56, 72, 88, 104, 120)
+FINE_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192, 224, 255)
+MEDIUM_CODES = (48, 80, 112, 144, 176, 208, 240)
 # the code nearest the target and its neighbours are crossed again down to the fine pass
 NEAR = 3
 
@@ -489,6 +489,31 @@ def measure(setting, emit, budget=None):
     return budget.used
 
 
+def whole(text):
+    """A code given as a corner parameter, which signoff passes as a number such as 12.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_CODE {text!r} is not a whole number") from None
+    if not value.is_integer():
+        raise BenchError(f"SIGNOFF_CODE {text!r} is not a whole number")
+    if int(value) not in CODES:
+        raise BenchError(f"SIGNOFF_CODE {text!r} is not a code of 0 to {CODES[-1]}")
+    return int(value)
+
+
+def one_code(setting, code, emit):
+    """Both trip points of one code down to the fine pass, for a mismatch sample."""
+    budget = Budget(2 * len(CHAIN) + SPARE)
+    trips = {(code, rising): Trip(code, rising) for rising in (True, False)}
+    run_chain(setting, trips, f"code{code}", budget)
+    upper, lower = trips[(code, True)].crossings["fine"], -trips[(code, False)].crossings["fine"]
+    h, asymmetry = hysteresis(upper, lower, TOLERANCE)
+    emit(f"h_code{code}_sample_mv", h * 1e3)
+    emit("asymmetry_sample_mv", asymmetry * 1e3)
+    return budget.used
+
+
 def figure_line(name, value):
     return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
 
@@ -518,16 +543,24 @@ def main(environment=None, arguments=()):
         print(f"trim: unknown arguments {' '.join(arguments)}; the only one is --count", file=sys.stderr)
         return 2
 
-    # a mismatch sample gets only the supply current: h_trimmed and offset come with the
-    # calibration, and a full table for each of 120 samples would not fit in CI
+    # In CI a mismatch sample gets only the supply current: h_trimmed and offset come with the
+    # calibration, and a full table for each of 120 samples would not fit. Outside CI the corner
+    # parameter table = 1 asks for the whole bench, and code for the trip points of one code.
     seed = environment.get("SIGNOFF_SEED", "")
     if seed:
         try:
-            emit("comparator_idd_sample_ua", sample_current(setting(environment)) * 1e6)
+            if environment.get("SIGNOFF_TABLE", "0") not in ("", "0", "0.0"):
+                used = measure(setting(environment), emit)
+                print(f"note: mismatch sample {seed}: whole table, {used} crossings of at most {CROSSINGS}")
+            elif environment.get("SIGNOFF_CODE"):
+                used = one_code(setting(environment), whole(environment["SIGNOFF_CODE"]), emit)
+                print(f"note: mismatch sample {seed}: one code, {used} crossings")
+            else:
+                emit("comparator_idd_sample_ua", sample_current(setting(environment)) * 1e6)
+                print(f"note: mismatch sample {seed}: supply current only, no trim table")
         except (BenchError, MeasureError) as error:
             print(f"trim: {error}", file=sys.stderr)
             return 1
-        print(f"note: mismatch sample {seed}: supply current only, no trim table")
         return 0
 
     try:

@@ -13,6 +13,7 @@ vdiff diff 0 pwl(0 0 1 0)
 einp inp common diff 0 0.5
 einn inn common diff 0 -0.5
 
+vtrim7 trim7 0 0
 vtrim6 trim6 0 0
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
@@ -21,7 +22,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xdut vdd vss inp inn ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn asdm_comparator
+xdut vdd vss inp inn ibias trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn asdm_comparator
 
 .control
 set num_threads=1

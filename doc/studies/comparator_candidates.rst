@@ -17,7 +17,10 @@ cross-coupled width. The output stage (M5 to M8 and four inverters) is the
 first comparator's. The schematics are xschem/study_comparator_a.sch and
 xschem/study_comparator_b.sch, written with their symbols by
 ``benches/comparator_study/candidates.py``. They are study cells and are not
-part of any signed-off configuration.
+part of any signed-off configuration. The first comparator's schematic was
+asdm_comparator at the time of the study. The redraw took that name, so the
+study now reads the first comparator from xschem/study_comparator_first.sch,
+which is the same file renamed.
 
 Sizes
 -----

@@ -1,11 +1,13 @@
-"""Layout of asdm_comparator, the hysteresis comparator with a 7-bit cross-coupled trim."""
+"""Layout of asdm_comparator: preamplifier, cross-coupled stage with an 8-bit trim, output stage."""
 
 import sys
 
 from ..layout import channel, group, pair, route, row
 from . import common
+from .comparator_devices import CELL, COMPARATOR
 
-BITS = 7
+SIZING = COMPARATOR
+BITS = SIZING.bits
 # track pitch on the load nodes, wide to keep their coupling low
 SPREAD = 1.5
 
@@ -33,47 +35,72 @@ def shared_pairs(devices, source):
     return segments
 
 
-def tail_bias(layout):
-    names = {"a": ("ibias", "ibias"), "b": ("tail", "ibias")}
-    block = group.new(layout, "asdm_comparator_bias", "nfet", "vss")
+def count(pattern, label):
+    return sum(1 for unit in pattern if unit == label)
+
+
+def bias(layout):
+    """The ibias diode and the two tails, in units of two 1/2 um fingers at 0.5 uA each."""
+    names = {"a": ("ibias", "ibias"), "b": ("tail", "ibias"), "c": ("pretail", "ibias")}
+    patterns = (["b"] * 5 + ["a"] + ["b"] * 5, ["b"] * 4 + ["c"] * 4 + ["b"] * 4, ["b"] * 10)
+    if sum(count(pattern, "b") for pattern in patterns) != SIZING.tail or \
+            sum(count(pattern, "c") for pattern in patterns) != SIZING.preamp.tail:
+        raise ValueError("the tail units do not hold the tail currents of the sizing")
+    block = group.new(layout, f"{CELL}_bias", "nfet", "vss")
     rows = []
-    for index, pattern in enumerate((["b"] * 5 + ["a"] + ["b"] * 5, ["b"] * 12, ["b"] * 11)):
+    for index, pattern in enumerate(patterns):
         stripes, gates = units(pattern, names, "vss")
         segments = row.with_dummies(stripes, gates, "vss", "vss")
-        rows.append((row.build(layout, f"asdm_comparator_bias_row{index}", "nfet", 1.0, 2.0, segments, "vss"), "vss"))
+        rows.append((row.build(layout, f"{CELL}_bias_row{index}", "nfet", 1.0, 2.0, segments, "vss"), "vss"))
     block.stack(rows)
     return block.finish()
 
 
-def input_pair(layout):
-    return pair.pair(layout, "asdm_comparator_pair", "nfet", 3.75, 1.0, 4, {"a": "inp", "b": "inn"},
-                     {"a": "loadp", "b": "loadn"}, "tail", "vss")
+def trim_inverters(bits):
+    """(drain, gate) of the trim inverters of either kind."""
+    return [(f"trimb{bit}", f"trim[{bit}]") for bit in range(bits)]
 
 
-def inverters(bits):
-    """(drain, gate) of the inverters of either kind: trim inverters, then the output chain."""
-    devices = [(f"trimb{bit}", f"trim[{bit}]") for bit in range(bits)]
-    devices += [("buffer", "sense"), ("outn", "buffer"), ("outpb", "buffer"), ("outp", "outpb")]
-    return devices
+# the output chain, in a short row of its own to keep its nets' tracks short
+CHAIN = [("buffer", "sense"), ("outn", "buffer"), ("outpb", "buffer"), ("outp", "outpb")]
 
 
-# output stage of each kind: rail, finger width, stage length and its two units
-STAGES = {
-    "nfet": ("vss", 0.5, 2.0, {"a": ("mirror", "mirror"), "b": ("sense", "mirror")}),
-    "pfet": ("vdd", 1.0, 0.5, {"a": ("mirror", "loadp"), "b": ("sense", "loadn")}),
-}
+def stage_row(layout, name, kind):
+    """M7 and M8 (nfet) or M5 and M6 (pfet), one unit each between end dummies."""
+    rail, w, length, names = {
+        "nfet": ("vss", 0.5, 2.0, {"a": ("mirror", "mirror"), "b": ("sense", "mirror")}),
+        "pfet": ("vdd", 1.0, 0.5, {"a": ("mirror", "loadp"), "b": ("sense", "loadn")}),
+    }[kind]
+    stripes, gates = units(["a", "b"], names, rail)
+    return row.build(layout, name, kind, w, length, row.with_dummies(stripes, gates, rail, rail), rail), rail
 
 
 def logic(layout, kind):
-    """The output stage of one kind over the inverters of that kind."""
-    rail, w, stage_length, names = STAGES[kind]
-    name = f"asdm_comparator_{kind[0]}logic"
+    """The inverters of one kind with the output stage's devices of that kind."""
+    rail = "vss" if kind == "nfet" else "vdd"
+    name = f"{CELL}_{kind[0]}logic"
     block = group.new(layout, name, kind, rail)
-    stripes, gates = units(["a", "b"], names, rail)
-    stage_row = row.build(layout, f"{name}_stage", kind, w, stage_length,
-                          row.with_dummies(stripes, gates, rail, rail), rail)
-    logic_row = row.build(layout, f"{name}_inverters", kind, w, 0.5, shared_pairs(inverters(BITS), rail), rail)
-    block.stack([(stage_row, rail), (logic_row, rail)])
+    width = 0.5 if kind == "nfet" else 1.0
+    trims = (row.build(layout, f"{name}_trim", kind, width, 0.5, shared_pairs(trim_inverters(BITS), rail), rail), rail)
+    chain = (row.build(layout, f"{name}_chain", kind, width, 0.5, shared_pairs(CHAIN, rail), rail, pitch=SPREAD), rail)
+    stage = stage_row(layout, f"{name}_stage", kind)
+    # the two chains and the two stages face each other across the gap between the groups
+    block.stack([trims, chain, stage] if kind == "nfet" else [stage, chain, trims])
+    return block.finish()
+
+
+def amplifiers(layout):
+    """Preamplifier pair and loads below the input pair of the cross-coupled stage, in one ring."""
+    pre = SIZING.preamp
+    name = f"{CELL}_pairs"
+    block = group.new(layout, name, "nfet", "vss")
+    rows = pair.preamp_rows(layout, f"{name}_pre", pre.pair.width / pre.pair.fingers, pre.pair.length, pre.pair.fingers // 2,
+                            pre.load.width, pre.load.length, {"a": "inp", "b": "inn"}, {"a": "pren", "b": "prep"},
+                            "pretail", "vdd", "vss", pitch=SPREAD)
+    rows += pair.rows(layout, f"{name}_latch", "nfet", SIZING.pair.width / SIZING.pair.fingers, SIZING.pair.length,
+                      SIZING.pair.fingers // 2, {"a": "prep", "b": "pren"}, {"a": "loadp", "b": "loadn"}, "tail", "vss",
+                      pitch=SPREAD)
+    block.stack(rows)
     return block.finish()
 
 
@@ -87,71 +114,87 @@ def interleave(first, first_count, second, second_count):
     return labels
 
 
-def side_rows(layout, name, patterns, names, w, l, extra=None):
-    """A group of single-side rows; each row carries one load node only."""
-    block = group.new(layout, name, "pfet", "vdd")
-    rows = []
-    for index, pattern in enumerate(patterns):
-        stripes, gates = units(pattern, names, "vdd")
-        segments = row.with_dummies(stripes, gates, "vdd", "vdd")
-        segments += (extra or {}).get(index, [])
-        rows.append((row.build(layout, f"{name}_row{index}", "pfet", w, l, segments, "vdd", pitch=SPREAD), "vdd"))
-    block.stack(rows)
-    return block.finish()
+def symmetric(bits):
+    """Trim units of the given bits in a mirror-symmetric order, the smallest in the middle."""
+    half = []
+    for bit in sorted(bits, reverse=True):
+        half += [bit] * (2 ** (bit - 2))
+    middle = [] if 2 not in bits else [2]
+    outer = [bit for bit in half if bit != 2]
+    left = [bit for index, bit in enumerate(outer) if index % 2 == 0]
+    right = [bit for index, bit in enumerate(outer) if index % 2 == 1]
+    return left + middle + right[::-1]
 
 
-def loads(layout):
-    """dc and cc loads: rows of one side each, ordered p n n p."""
-    names = {"a": ("loadp", "loadp"), "b": ("loadp", "loadn"), "c": ("loadn", "loadp"), "d": ("loadn", "loadn")}
-    patterns = [interleave("a", 10, "b", 10), interleave("d", 10, "c", 10),
-                interleave("d", 9, "c", 10), interleave("a", 9, "b", 10)]
-    return side_rows(layout, "asdm_comparator_loads", patterns, names, 0.45, 0.65)
+def side(layout, side_name, node, opposite):
+    """The load row and the trim rows of one side, each row on this side's load node only.
 
-
-def trim_fingers(layout):
-    """Switched cc fingers: bit k has 2**k fingers a side; bit 0 is a lone finger a side.
-
-    Each row holds one side, so that each row carries one load node. Two groups
-    of four rows keep every finger within the latch-up distance of a ring.
+    Bit k >= 2 is 2**(k-2) units of two unit fingers; bit 1 is one finger and bit 0 two in series.
+    An odd cc finger stands alone at the end of the load row. Only the load row carries both load
+    nodes, so only it takes the wide track pitch.
     """
-    names = {}
+    unit = SIZING.trim[1]
+    names = {"d": (node, node), "c": (node, opposite)}
     for bit in range(BITS):
-        names[f"p{bit}"] = ("loadp", f"gatep{bit}")
-        names[f"n{bit}"] = ("loadn", f"gaten{bit}")
+        names[str(bit)] = (node, f"gate{side_name}{bit}")
+    load_pattern = interleave("d", SIZING.diode.fingers // 2, "c", SIZING.cross.fingers // 2)
+    msb = [str(BITS - 1)] * (2 ** (BITS - 3))
+    # the low bits, set near the nominal code, sit at the left end, where their gate tracks end
+    lsb = [str(bit) for bit in range(2, BITS - 1) for _ in range(2 ** (bit - 2))]
+    lows = [(["vdd", None, node], [f"gate{side_name}0"] * 2), (["vdd", node], [f"gate{side_name}1"])]
+    lone = [(["vdd", node], [opposite])] * (SIZING.cross.fingers % 2)
 
-    def low(side):
-        return [f"{side}4"] * 4 + [f"{side}3"] * 2 + [f"{side}1", f"{side}2", f"{side}2"] + [f"{side}3"] * 2 + [f"{side}4"] * 4
-
-    upper = [["p6"] * 16, ["n6"] * 16, ["n6"] * 16, ["p6"] * 16]
-    lower = [["p5"] * 16, low("n"), low("p"), ["n5"] * 16]
-    singles = {1: [(["vdd", "loadn"], ["gaten0"])], 2: [(["vdd", "loadp"], ["gatep0"])]}
-    return [side_rows(layout, "asdm_comparator_trim_msb", upper, names, 0.45, 1.4),
-            side_rows(layout, "asdm_comparator_trim_lsb", lower, names, 0.45, 1.4, singles)]
-
-
-def trim_switches(layout):
-    """Per bit and side: a pull-up to vdd (gate trim) and a pass switch from the opposite load (gate trimb)."""
-    block = group.new(layout, "asdm_comparator_switches", "pfet", "vdd")
     rows = []
-    for side, opposite in (("p", "loadn"), ("n", "loadp")):
-        segments = [(["vdd", f"gate{side}{bit}", opposite], [f"trim[{bit}]", f"trimb{bit}"]) for bit in range(BITS)]
-        rows.append((row.build(layout, f"asdm_comparator_switches_{side}", "pfet", 0.5, 0.5, segments, "vdd"), "vdd"))
-    block.stack(rows)
-    return block.finish()
+    for label, pattern, w, before, after, pitch in (
+            ("load", load_pattern, SIZING.diode.width / SIZING.diode.fingers, [], lone, SPREAD),
+            ("lsb", lsb, unit.width, lows, [], row.TRACK_PITCH), ("msb", msb, unit.width, [], [], row.TRACK_PITCH)):
+        stripes, gates = units(pattern, names, "vdd")
+        segments = before + row.with_dummies(stripes, gates, "vdd", "vdd") + after
+        rows.append((row.build(layout, f"{CELL}_{side_name}_{label}", "pfet", w, unit.length, segments, "vdd",
+                               pitch=pitch, local=(node,), partial=True), "vdd"))
+    return rows
+
+
+def loads(layout, side_name, node, opposite):
+    block = group.new(layout, f"{CELL}_loads_{side_name}", "pfet", "vdd")
+    block.stack(side(layout, side_name, node, opposite))
+    # every track reaches its spine in the channel, which joins them
+    return block.finish(join=False)
+
+
+def switches(layout, side_name, opposite, extra=()):
+    """Per bit a pass switch from the opposite load node (gate trimb) and a pull-up to vdd (gate trim)."""
+    block = group.new(layout, f"{CELL}_switches_{side_name}", "pfet", "vdd")
+    # the opposite load node takes the track next to the source bar, beside one gate net only
+    segments = [([opposite, f"gate{side_name}{bit}", "vdd"], [f"trimb{bit}", f"trim[{bit}]"]) for bit in range(BITS)]
+    rows = [(row.build(layout, f"{CELL}_switches_{side_name}_row", "pfet", 0.5, 0.5, segments, "vdd", partial=True), "vdd")]
+    block.stack(rows + list(extra))
+    return block.finish(join=False)
 
 
 def build(folder="build/gds"):
     layout = common.new_layout()
-    top = layout.create_cell("asdm_comparator")
-    # the groups on the load nodes are stacked together to keep their spines short
-    trim_msb, trim_lsb = trim_fingers(layout)
-    groups = [tail_bias(layout), logic(layout, "nfet"), logic(layout, "pfet"), trim_switches(layout),
-              input_pair(layout), loads(layout), trim_lsb, trim_msb]
+    top = layout.create_cell(CELL)
+    # the output stage sits with the logic, and the pairs between the two sides of the loads
+    groups = [bias(layout), logic(layout, "nfet"), logic(layout, "pfet"), switches(layout, "n", "loadp"),
+              loads(layout, "n", "loadn", "loadp"), amplifiers(layout), loads(layout, "p", "loadp", "loadn"),
+              switches(layout, "p", "loadn")]
     terminals = channel.stack(top, groups)
-    # the two load nodes sit at the ends of the inner spines, away from each other
-    inner = sorted(net for net in terminals if net not in PORTS + ["loadp", "loadn"])
-    order = PORTS + ["loadp"] + inner + ["loadn"]
-    spines = channel.route_nets(top, terminals, -0.5, [net for net in order if net in terminals])
+    # The nets that move at a decision take spines with an empty slot either side, and the load
+    # nodes those next to the groups, between quiet ones. A set bit's gate net hangs on the
+    # opposite load node, so the gate nets are spaced too, the lowest bits nearest the groups.
+    # The gate nets lie above the logic and the moving nets within it, so the two share slots,
+    # as do the two sides' gate nets of a bit.
+    quiet = ["vss", None, "loadp", None, "vdd", None, "loadn"]
+    moving = ["mirror", "sense", "buffer", "outpb", "outn", "outp"]
+    gates = [(f"gatep{bit}", f"gaten{bit}") for bit in range(BITS)]
+    shared = []
+    for index in range(max(len(moving), len(gates))):
+        shared += [tuple(moving[index:index + 1]) + (gates[index] if index < len(gates) else ()), None]
+    named = set(quiet) | {net for entry in shared if entry for net in entry}
+    rest = sorted(net for net in terminals if net not in named and net not in PORTS)
+    order = [port for port in PORTS if port not in named] + rest + shared[::-1] + quiet
+    spines = channel.route_nets(top, terminals, -0.5, order)
     missing = [port for port in PORTS if port not in spines]
     if missing:
         raise RuntimeError(f"ports without a net in the layout: {missing}")

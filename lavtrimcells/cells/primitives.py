@@ -57,6 +57,18 @@ def prim_pair_n_cross(layout):
                      {"a": "outn", "b": "outp"}, "tail", "vss", style="cross")
 
 
+@cell
+def prim_preamp_small(layout):
+    return pair.preamp(layout, "prim_preamp_small", 1.0, 1.0, 2, 0.5, 2.0, {"a": "inp", "b": "inn"},
+                       {"a": "outn", "b": "outp"}, "tail", "vdd", "vss")
+
+
+@cell
+def prim_preamp_large(layout):
+    return pair.preamp(layout, "prim_preamp_large", 2.0, 1.0, 2, 0.5, 3.5, {"a": "inp", "b": "inn"},
+                       {"a": "outn", "b": "outp"}, "tail", "vdd", "vss")
+
+
 def device(layout, name, kind, w, l, nf, rail):
     """One device of nf fingers in its own guard ring, body on the ring."""
     stripes = ["s" if index % 2 == 0 else "d" for index in range(nf + 1)]

@@ -15,10 +15,13 @@ def route_nets(cell, terminals, right, order=None):
     """terminals maps a net to its (x, y) met3 points; spines stand left of right.
 
     Returns the x of each net's spine. A net with a single terminal still gets
-    a spine, so that it can carry the port label.
+    a spine, so that it can carry the port label. An entry of order that is
+    None leaves its slot empty, and a tuple of nets shares one slot among nets
+    whose spines lie apart along it.
     """
     nets = order or sorted(terminals)
-    missing = [net for net in terminals if net not in nets]
+    ordered = [net for entry in nets for net in (entry if isinstance(entry, tuple) else (entry,))]
+    missing = [net for net in terminals if net not in ordered]
     if missing:
         raise ValueError(f"no spine ordered for {missing}")
     # stubs of different nets run side by side, so they need a track's clearance
@@ -28,17 +31,19 @@ def route_nets(cell, terminals, right, order=None):
         if below != above and high - low < clearance - 1e-9:
             raise ValueError(f"{below} at y = {low:g} and {above} at y = {high:g} are closer than {clearance:g} um")
     spines = {}
-    for index, net in enumerate(nets):
-        if net not in terminals:
-            continue
+    for index, entry in enumerate(nets):
         x = right - SPINE_PITCH * (len(nets) - index)
-        ys = [y for _, y in terminals[net]]
-        low, high = min(ys) - 0.5, max(ys) + 0.5
-        route.vwire(cell, "met4", x, low, high, SPINE_WIDTH)
-        for tx, y in terminals[net]:
-            route.hwire(cell, "met3", x - 0.2, tx, y, row.TRACK_WIDTH)
-            route.via(cell, x, y, "met3", "met4", horizontal=True)
-        spines[net] = (x, low, high)
+        shared = [net for net in (entry if isinstance(entry, tuple) else (entry,)) if net in terminals]
+        spans = sorted((min(y for _, y in terminals[net]) - 0.5, max(y for _, y in terminals[net]) + 0.5, net) for net in shared)
+        for (_, high, below), (low, _, above) in zip(spans, spans[1:]):
+            if low - high < tech.SPACE["met4"]:
+                raise ValueError(f"the spines of {below} and {above} overlap in their shared slot")
+        for low, high, net in spans:
+            route.vwire(cell, "met4", x, low, high, SPINE_WIDTH)
+            for tx, y in terminals[net]:
+                route.hwire(cell, "met3", x - 0.2, tx, y, row.TRACK_WIDTH)
+                route.via(cell, x, y, "met3", "met4", horizontal=True)
+            spines[net] = (x, low, high)
     return spines
 
 

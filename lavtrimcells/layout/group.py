@@ -46,14 +46,15 @@ class Group:
             self.add(placed_row, 0.0, y - bottom, source)
             y += placed_row.region[3] - bottom + gap
 
-    def finish(self):
+    def finish(self, join=True):
+        """Ring the rows and bring their nets out; join=False leaves the tracks of one net to be joined above."""
         tracks = []
         x1 = y1 = float("inf")
         x2 = y2 = float("-inf")
         for placed in self.rows:
             r = placed.row
             for (side, net), y in r.tracks.items():
-                tracks.append((net, placed.y + y, placed.x + r.left, placed.x + r.right))
+                tracks.append((net, placed.y + y, placed.x + r.left, placed.x + r.ends.get((side, net), r.right)))
             if placed.source != self.rail:
                 bar = r.source_bar
                 tracks.append((placed.source, placed.y + (bar[1] + bar[3]) / 2, placed.x + r.left, placed.x + r.right))
@@ -92,7 +93,7 @@ class Group:
             by_net.setdefault(net, []).append(y)
             ends[(net, y)] = right
 
-        columns = [net for net, ys in by_net.items() if len(ys) > 1]
+        columns = [net for net, ys in by_net.items() if len(ys) > 1] if join else []
         outer_left = ring.outer[0] - EXIT - len(columns) * COLUMN_PITCH
         for net, ys in by_net.items():
             for y in ys:

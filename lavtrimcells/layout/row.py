@@ -27,6 +27,7 @@ class Row:
     region: tuple = None
     left: float = 0.0
     right: float = 0.0
+    ends: dict = field(default_factory=dict)
 
 
 def _um(value):
@@ -36,13 +37,23 @@ def _um(value):
 SEGMENT_GAP = 0.5
 
 
-def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH):
+# a partial track ends this far past its last via
+TRACK_END = 0.3
+
+
+def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, local=(), partial=False):
     """Draw the row as a new cell from segments of (stripe nets, gate nets), left to right.
 
-    Each segment is one device in its own diffusion. The Row's tracks map
+    Each segment is one device in its own diffusion. A stripe net of None is
+    left unwired, as between the fingers of a stack. The Row's tracks map
     ("drain", net) and ("gate", net) to the y of a met3 track that runs the
     whole row; a net that is both (a diode) has two. A pitch wider than the
-    default lowers the coupling between tracks.
+    default lowers the coupling between tracks. The gates of a net in local are
+    joined on met1 to the neighbouring stripe of the same net and get no
+    track, which keeps a diode's gate wiring to the finger itself. With partial,
+    a track ends at its net's last via rather than at the row's end, so that
+    the nets of a few fingers at the left end keep short tracks. Row.ends maps
+    each track to its right end.
     """
     cell = layout.create_cell(name)
     placed = []
@@ -81,48 +92,66 @@ def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH):
     drain_nets = []
     for _, _, stripe_nets, _ in placed:
         for net in stripe_nets:
-            if net != source_net and net not in drain_nets:
+            if net is not None and net != source_net and net not in drain_nets:
                 drain_nets.append(net)
-    tracks = {}
+    tracks, ends, last = {}, {}, {}
     for index, net in enumerate(drain_nets):
-        y = bar_bottom - 0.6 - index * pitch
-        route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
-        tracks[("drain", net)] = y
+        tracks[("drain", net)] = bar_bottom - 0.6 - index * pitch
     for device, offset, stripe_nets, _ in placed:
         for stripe, net in zip(device.stripes, stripe_nets):
-            if net == source_net:
+            if net is None or net == source_net:
                 continue
             x = offset + _um(stripe.left + stripe.right) / 2
             y = tracks[("drain", net)]
             route.via(cell, x, diff_middle, "met1", "met2")
             route.vwire(cell, "met2", x, y, diff_middle, STUB)
             route.via(cell, x, y, "met2", "met3")
+            last[("drain", net)] = x
+
+    # local gates: a met1 jumper from the pad to the top of the stripe beside it
+    for device, offset, stripe_nets, gate_nets in placed:
+        for index, (pad, net) in enumerate(zip(device.gates, gate_nets)):
+            if net not in local:
+                continue
+            beside = [side for side in (index, index + 1) if stripe_nets[side] == net]
+            if not beside:
+                raise ValueError(f"{name}: gate {index} of net {net} has no stripe of its net beside it")
+            stripe = device.stripes[beside[0]]
+            route.rect(cell, "met1", offset + _um(min(pad.left, stripe.left)), _um(pad.bottom),
+                       offset + _um(max(pad.right, stripe.right)), _um(pad.top))
+            route.rect(cell, "met1", offset + _um(stripe.left), _um(stripe.top) - 0.01,
+                       offset + _um(stripe.right), _um(pad.bottom) + 0.01)
 
     # gate tracks above the contacts
     gate_order = []
     for _, _, _, gate_nets in placed:
         for net in gate_nets:
-            if net not in gate_order:
+            if net not in gate_order and net not in local:
                 gate_order.append(net)
     pad_top = max(_um(pad.top) for device, *_ in placed for pad in device.gates)
     pad_middle = route.snap((_um(first.gates[0].bottom) + _um(first.gates[0].top)) / 2)
     for index, net in enumerate(gate_order):
-        y = pad_top + 0.45 + index * pitch
-        route.hwire(cell, "met3", left, right, y, TRACK_WIDTH)
-        tracks[("gate", net)] = y
+        tracks[("gate", net)] = pad_top + 0.45 + index * pitch
     for device, offset, _, gate_nets in placed:
         for pad, net in zip(device.gates, gate_nets):
+            if net in local:
+                continue
             x = offset + _um(pad.left + pad.right) / 2
             y = tracks[("gate", net)]
             route.via(cell, x, pad_middle, "met1", "met2")
             route.vwire(cell, "met2", x, pad_middle, y, STUB)
             route.via(cell, x, y, "met2", "met3")
+            last[("gate", net)] = x
+
+    for key, y in tracks.items():
+        ends[key] = min(right, route.snap(last[key] + TRACK_END)) if partial else right
+        route.hwire(cell, "met3", left, ends[key], y, TRACK_WIDTH)
 
     lowest = min((y for (side, net), y in tracks.items() if side == "drain"), default=bar_bottom)
     highest = max((y for (side, net), y in tracks.items() if side == "gate"), default=pad_top)
     region = (left, min(lowest - TRACK_WIDTH / 2, _um(first.bbox.bottom)),
               right, max(highest + TRACK_WIDTH / 2, _um(first.bbox.top)))
-    return Row(cell, first, source_net, tracks, bar, region, left, right)
+    return Row(cell, first, source_net, tracks, bar, region, left, right, ends)
 
 
 def interdigitated(pattern):

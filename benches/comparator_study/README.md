@@ -8,6 +8,7 @@ of it is part of CI or of a signed-off configuration.
 | file | contents |
 |---|---|
 | candidates.py | the sizes of both candidates, and the generator of xschem/study_comparator_a.sch and xschem/study_comparator_b.sch with their symbols |
+| xschem/study_comparator_first.sch | the first comparator's schematic, kept for the study after the redraw took the name asdm_comparator |
 | study.py | the study bench, a command bench of study.toml |
 | study.toml | a signoff configuration for `signoff sim` only: the corners, the three benches, the rows of the study's targets |
 | hand.py | the hand estimate of the overshoot from the load-node capacitance, swing and transconductance |
@@ -21,11 +22,13 @@ study is missed, and the Makefile goes on to the next run.
 
 study.py runs the trim bench (benches/trim) on a study cell. It writes the
 trim bench's deck with the cell in place of asdm_comparator and with one
-capacitor for each wiring entry, and gives the trim bench that deck.
+capacitor for each wiring entry, and gives the trim bench that deck. The
+study's cells have seven trim bits, so study.py sets the trim bench back to
+seven bits and to the code table that it had at the time of the study.
 
 | cell | wiring |
 |---|---|
-| asdm_comparator | the first layout: 184 fF from each load node to vdd and 43 fF between them |
+| study_comparator_first | the first layout: 184 fF from each load node to vdd and 43 fF between them |
 | study_comparator_a | load nodes load_wiring_ff each and coupling_wiring_ff between them, tail 20 fF, output stage nets 10 fF each, trim gate nets 5 fF each |
 | study_comparator_b | as study_comparator_a, and the preamplifier outputs preamp_wiring_ff each, its tail 10 fF |
 
@@ -36,7 +39,7 @@ In a nominal run the bench prints every figure of the trim bench and
 step_near5_mv, the mean step over the codes either side of code_near5. In a
 mismatch sample it crosses both trip points of one code, given as the corner
 parameter code (`--at code=N`), and prints h_codeN_sample_mv and
-asymmetry_sample_mv.
+asymmetry_sample_mv (the trim bench's own sample mode).
 
 The study allows 20 uV for the numerical spread of one crossing, against the
 trim bench's 5 uV. An earlier sizing of candidate b (cc of 11.6 um, each

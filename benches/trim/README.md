@@ -59,18 +59,19 @@ point at 9.8101 mV at 3 mV/ms, 9.7997 mV at 1 mV/ms and 9.7942 mV at 0.3 mV/ms.
 
 ## Table
 
-Thirteen codes are crossed down to the fine pass: 0, 1, 2, 4, 8, 16, 32, 48, 64,
-80, 96, 112 and 127. Seven codes are crossed down to the medium pass: 24, 40, 56,
-72, 88, 104 and 120. At a medium code the fine crossing is taken as
+Fourteen codes are crossed down to the fine pass: 0, 1, 2, 4, 8, 16, 32, 64, 96,
+128, 160, 192, 224 and 255. Seven codes are crossed down to the medium pass: 48,
+80, 112, 144, 176, 208 and 240. At a medium code the fine crossing is taken as
 
     fine = medium - r * (coarse - medium)
 
 where the lag ratio r = (medium - fine) / (coarse - medium) of the fine codes is
-interpolated linearly over the code. r falls from about 0.18 at code 0 to 0.15
-above code 32. The fingers are binary weighted, so each trip point follows a
-smooth curve over the code. The other 108 codes are predicted by a natural cubic
-spline through the 20 measured codes, for each trip point on its own. h bends
-most at the low codes, so the fine codes are dense there.
+interpolated linearly over the code. In the reference runs r fell from about
+0.18 at code 0 to 0.15 above code 32. The fingers are binary weighted, so each
+trip point follows a smooth curve over the code. The other 235 codes are
+predicted by a natural cubic spline through the 21 measured codes, for each trip
+point on its own. h bends most at the low codes, so the fine codes are dense
+there.
 
 The code nearest h_target_mv is read from this table. It and its two neighbours
 are then crossed from the locate pass down to the fine pass, and their fine
@@ -80,9 +81,10 @@ The column source of trim_table.csv gives, for each code, how its trip points
 were found: fine, medium or predicted.
 
 Reference runs took codes through the same four passes down to the fine pass,
-on the extracted netlist. At tt, 14 predicted codes (3, 5, 10, 13, 19, 23, 28,
-37, 45, 63, 77, 99, 115 and 123) were crossed on the layout with 1.4 um trim
-units. h in the table of the tt bench run on the same netlist differed from them
+on the extracted netlist. They were made with the 7-bit trim (codes 0 to 127),
+whose table held 20 measured codes. At tt, 14 predicted codes (3, 5, 10, 13, 19,
+23, 28, 37, 45, 63, 77, 99, 115 and 123) were crossed on the layout with 1.4 um
+trim units. h in the table of the tt bench run on the same netlist differed from them
 by at most 4.6 uV (code 99, 0.020 of its 229 uV step), and a trip point by at
 most 5.8 uV. On an earlier layout, without the rail shields on the load nodes,
 every code was crossed at tt, 51 codes at slow and 32 at fast, and each bench run was compared with the reference run of
@@ -96,17 +98,17 @@ its corner at every code that both hold.
 
 ## Cost
 
-A corner takes 172 crossings in nine ngspice runs: four crossings for each trip
-point of the 13 fine codes and the 3 near codes, three for each of the 7 medium
+A corner takes 180 crossings in nine ngspice runs: four crossings for each trip
+point of the 14 fine codes and the 3 near codes, three for each of the 7 medium
 codes, and the 2 repeats of the ramp run. Up to 8 crossings more are allowed
-for trip points crossed again, and the bench fails before it would exceed 180.
+for trip points crossed again, and the bench fails before it would exceed 188.
 `python3 benches/trim/trim.py --count` prints the limit, and the bench's last
 line gives the count used. ngspice is held to one thread (num_threads), because
 it otherwise takes two.
 
-In a run of `signoff sim` over the three corners at once, on the extracted
-netlist of the layout with 1.4 um trim units, each corner used 172 crossings and
-took 253 s (tt), 259 s (slow) and 261 s (fast). A crossing cost about 1 s
+In a run of `signoff sim` with the 7-bit trim, over the three corners at once,
+on the extracted netlist of the layout with 1.4 um trim units, each corner used
+172 crossings and took 253 s (tt), 259 s (slow) and 261 s (fast). A crossing cost about 1 s
 there, the ramp run about 30 s and the loading of the models about 4 s for each
 run.
 
@@ -130,9 +132,9 @@ hold one circuit or one mismatch sample.
 
 | figure | meaning |
 |---|---|
-| h_code_min_mv, h_code_max_mv | h at code 0 and at code 127 |
+| h_code_min_mv, h_code_max_mv | h at code 0 and at code 255 |
 | h_step1_mv | h at code 1 minus h at code 0 |
-| h_code_N_mv | h at code N, for N = 0 to 127, from the table (column source of trim_table.csv) |
+| h_code_N_mv | h at code N, for N = 0 to 255, from the table (column source of trim_table.csv) |
 | code_near5, h_near5_mv | of the three near codes, the one whose h is nearest h_target_mv (a tie goes to the lower code), and its h |
 | asymmetry_mv | (upper + lower) / 2 at that code |
 | overshoot_mv, delay_ns | ramp response at that code |
@@ -142,3 +144,35 @@ The table of trip points is written to trim_table.csv in the run folder. The
 bench exits non-zero, with the reason on stderr, when ngspice reports an error,
 when a file that it must write is missing or unreadable, or when a figure cannot
 be measured.
+
+## Mismatch samples
+
+In a mismatch sample of CI the bench measures only the supply current and
+prints comparator_idd_sample_ua, because the rows of h over mismatch come with
+the calibration and a full table for each of 120 samples would not fit.
+
+Outside CI, `characterise.toml` runs the same script with two more corner
+parameters. With `--at code=N` a sample crosses both trip points of code N
+down to the fine pass and prints h_codeN_sample_mv and asymmetry_sample_mv.
+With `--at table=1` a sample runs the whole bench as at a nominal corner. A
+code outside 0 to 255 or not a whole number fails the run. `make characterise`
+runs every mismatch run of the datasheet on the extracted layout, each into
+its own folder under build/characterise.
+
+## Wiring
+
+The bench `wiring` of signoff/asdm.toml runs `python3 -m
+lavtrimcells.measure.wiring` once on the extracted netlist. It prints the
+capacitance from each load node and each preamplifier output to all other nets
+(wiring_NET_ff), and the capacitance between the two nets of each pair
+(coupling_loadp_loadn_ff, coupling_prep_pren_ff). It fails when the netlist
+holds no capacitor, when a named net has none, or when a capacitor line cannot
+be read.
+
+## Hand check
+
+`hand.sp` is a deck of `characterise.toml`. On the schematic it prints the
+preamplifier gain from a DC sweep of +-1 mV, the tail node of the
+cross-coupled stage, and uCox of one finger of that stage's input pair from the
+slope of sqrt(Id) against Vgs at 3.5 uA, a quarter of the half tail, with its
+source at 0.5 V.
