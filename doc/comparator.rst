@@ -2,22 +2,32 @@ Hysteresis comparator (asdm_comparator)
 =======================================
 
 asdm_comparator is the comparator of the asdm loop. It compares the
-integrator outputs and holds its decision inside a hysteresis window of
-+-h that a 7-bit code trims. An nmos input pair with a mirrored tail drives
-two pmos loads. Each load is a diode-connected device (dc) in parallel with a
+integrator outputs and holds its decision inside a hysteresis window of +-h
+that an 8-bit code trims. An nmos preamplifier of gain 4 drives a
+cross-coupled stage. The stage is an nmos input pair with a mirrored tail and
+two pmos loads, each a diode-connected device (dc) in parallel with a
 cross-coupled device (cc), and the ratio delta = (W/L)cc / (W/L)dc sets the
-hysteresis. The cc of each side is a fixed part a little larger than dc plus
-seven groups of switched fingers of binary weight. A pmos output stage with
-an nmos mirror converts the load nodes to one signal, and inverters give the
-complementary outputs.
+stage's own hysteresis h_s. Referred to the input, h = h_s / A, where A is the
+preamplifier gain. The cc of each side is a fixed part a little larger than
+dc plus eight groups of switched fingers of binary weight. A pmos output stage
+with an nmos mirror converts the load nodes to one signal, and inverters give
+the complementary outputs.
 
-A trim bit switches its finger group at the gate. When the bit is set, a
-pmos pass switch joins the group's gates to the opposite load node, so the
-fingers add cc width. When the bit is clear, a pmos pull-up holds the gates at
-vdd and the fingers are off. Both switches are driven from the bit through an
-inverter inside the cell, so a set bit raises h. Switching at the gate keeps
-the capacitance of unused fingers off the moving load node, which holds the
-overshoot at the loop slope down.
+The preamplifier is an nmos pair with nmos diode loads, so its gain is the
+square root of a W/L ratio and holds over the corners (4.00, 3.99 and 4.00 at
+tt, slow and fast). The stage then works at about four times the input slope
+and four times the hysteresis, where delta is further from 1, so the
+overshoot at the loop slope is smaller and h depends less on a dc/cc mismatch.
+
+A trim bit switches its finger group at the gate. When the bit is set, a pmos
+pass switch joins the group's gates to the opposite load node, so the fingers
+add cc width. When the bit is clear, a pmos pull-up holds the gates at vdd and
+the fingers are off. Both switches are driven from the bit through an inverter
+inside the cell, so a set bit raises h. Bit k of 1 to 7 is 2^(k-1) unit
+fingers of 0.45/0.5 um, and bit 0 is two unit fingers in series. The stack
+gives less than half a unit because of its body effect. In the run below, h
+at code 1 rises from code 0 by 0.37 to 0.38 of the rise to code 2 at the three
+corners.
 
 Ports
 -----
@@ -38,8 +48,8 @@ Ports
    * - ibias
      - input
      - 1.0 uA reference current into the pin, sunk by a diode and mirrored
-       22 times into the tail
-   * - trim[6:0]
+       28 times into the stage's tail and 4 times into the preamplifier's
+   * - trim[7:0]
      - input
      - static hysteresis code, 0 or vdd, a set bit adds cc width
    * - outp, outn
@@ -51,7 +61,12 @@ Devices
 -------
 
 Every device is a thick-oxide ``g5v0d10v5`` transistor. W is the total over
-the fingers, and the finger width is W / nf.
+the fingers, and the finger width is W / nf. The schematic
+xschem/asdm_comparator.sch holds each finger as a device of its own with
+shared diffusions, as the extraction of the layout does, because the kit's ss
+and ff models give a multi-finger device more current per finger than single
+fingers. It is generated with its symbol by ``python3 -m
+lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
 
 .. list-table::
    :header-rows: 1
@@ -71,34 +86,58 @@ the fingers, and the finger width is W / nf.
      - ibias diode
    * - MT
      - nfet
-     - 66
+     - 56
      - 2
-     - 66
-     - tail, 33 times MB (33 uA)
+     - 56
+     - tail of the cross-coupled stage, 28 uA
+   * - MTA
+     - nfet
+     - 8
+     - 2
+     - 8
+     - tail of the preamplifier, 4 uA
+   * - MA1, MA2
+     - nfet
+     - 8
+     - 1
+     - 4
+     - preamplifier pair, ABBA with end dummies
+   * - MAL1, MAL2
+     - nfet
+     - 0.5
+     - 3.5
+     - 1
+     - preamplifier loads, gate and drain at vdd, source on the output
    * - M1, M2
      - nfet
-     - 30
-     - 1
-     - 8
-     - input pair, ABBA with end dummies
+     - 5
+     - 0.5
+     - 4
+     - input pair of the cross-coupled stage, ABBA with end dummies
    * - MD1, MD2
      - pfet
-     - 17.1
-     - 0.65
-     - 38
+     - 10
+     - 0.5
+     - 20
      - diode-connected loads (dc)
    * - MC1, MC2
      - pfet
-     - 18
-     - 0.65
-     - 40
-     - fixed cross-coupled loads (cc), delta = 1.053 at code 0
+     - 11.5
+     - 0.5
+     - 23
+     - fixed cross-coupled loads (cc), delta = 1.15 drawn at code 0
+   * - MFP0, MFN0
+     - pfet
+     - 0.45
+     - 0.5
+     - 1
+     - bit 0, two devices in series on each side
    * - MFPk, MFNk
      - pfet
-     - 0.45 x 2^k
-     - 1.4
-     - 2^k
-     - switched cc fingers of bit k, one group a side
+     - 0.45 x 2^(k-1)
+     - 0.5
+     - 2^(k-1)
+     - switched cc fingers of bit k = 1 to 7, one group a side
    * - MSPk, MSNk
      - pfet
      - 0.5
@@ -136,23 +175,97 @@ the fingers, and the finger width is W / nf.
      - 1
      - output inverters
 
+In the preamplifier the drain of the device on inn drives the input of the
+inp side of the stage, so the polarity of the outputs is that of an inp-driven
+stage.
+
+Layout
+------
+
 The layout is built from the library's primitives only (see the library
-manual). Each transistor group sits in its own guard ring: the tail mirror,
-the input pair and the nmos logic in p+ rings, and the pmos logic, the trim
-switches, the loads and two groups of trim fingers in n+ rings. Rows of the
-loads and of the trim fingers hold one side each, so that each row carries only
-one load node, and a vdd track runs between every two signal tracks. The
-groups are stacked in one column with the routing channel on its left, and
-every port is labelled on its met4 spine.
+manual). Eight groups, each in its own guard ring, are stacked in one column
+with the routing channel on its left: the tail mirror, the nmos logic with M7
+and M8, the pmos logic with M5 and M6, the trim switches of the n side, the
+loads and trim fingers of the n side, the preamplifier with the stage's input
+pair, the loads and trim fingers of the p side, and the trim switches of the p
+side. Every port is labelled on its met4 spine. The area is 21799 um2.
+
+The wiring of the load nodes, of the trim gate nets and of the output stage
+sets the overshoot, so the layout keeps it short:
+
+- Each row of the loads holds one side only, so that it carries one load node.
+  The dc gates are joined to their drain on met1 beside the finger and take no
+  track.
+- The trim fingers of bits 0 to 6 sit in one row in the order of the bits,
+  with the lowest at the left end, and their gate tracks end at their last
+  finger. The codes near 5 mV set only low bits, and a set bit's gate net
+  hangs on the opposite load node.
+- The output chain has a row of its own in each logic group, apart from the
+  trim inverters, and the output stage sits next to the output mirror.
+- In the channel, the load nodes take the spines next to the groups, between
+  the vss and vdd spines, and the nets that move at a decision and the gate
+  nets have an empty slot either side. A gate net and a net of the output
+  stage share a slot, because one lies above the logic and the other within
+  it.
+
+The bench ``wiring`` of signoff/asdm.toml reads the wiring capacitance from
+the extracted netlist. The comparator study set a budget for each net
+(doc/studies/comparator_candidates.rst), which stretch rows print. The figures
+are from the extracted netlist of commit 811626b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring (fF)
+     - study budget (fF)
+   * - loadp, to every other net
+     - 102.0
+     - 60
+   * - loadn, to every other net
+     - 99.9
+     - 60
+   * - between loadp and loadn
+     - 13.0
+     - 5
+   * - prep, pren (preamplifier outputs)
+     - 32.0, 31.8
+     - 30 each
+   * - between prep and pren
+     - 12.1
+     -
+   * - gate nets of bits 0 to 3, p and n side
+     - 7.9 to 17.5
+     - 5 each
+   * - sense, mirror, buffer, outpb
+     - 20.4, 16.4, 18.6, 21.6
+     - 10 each
+   * - tail of the stage, of the preamplifier
+     - 90.4, 50.0
+     - 20, 10
+
+The load nodes miss the budget by two thirds. Each load node has about 170
+finger terminals (dc, cc and trim fingers, the switches and the output stage),
+and an exploratory extraction of a single row of 64 unit fingers, not kept in
+the repository, gave about 0.25 fF for each terminal's stripe, via stack and
+stub, so the rows alone hold about 45 fF before any routing. Exploratory runs of the study bench during the layout, which are not kept in
+the repository, pointed at the gate nets of the set bits and at the nets of
+the output stage as the wiring that cost most overshoot beyond the load nodes,
+so the layout was shortened there first.
+
+A second calculation of the wiring figure, at one point: an ngspice AC run on
+the capacitors of the same extracted netlist alone, with every other net
+grounded, gives 102.03 fF at loadp and 99.93 fF at loadn, the figures that
+``lavtrimcells.measure.wiring`` sums (tests/test_wiring.py holds the same
+comparison on a small case).
 
 Performance
 -----------
 
 The figures below are from ``signoff run signoff/asdm.toml`` on commit
-8acc699, which ended SIGNOFF OPEN, on the extracted netlist of the layout
-(2373 fF of wiring, 21472 um2). The trim bench drives 1.0 uA into ibias from
-vdd and the input at 1.4 V common mode, and it feeds the trim pins from the
-corner's vdd.
+811626b, which ended SIGNOFF OPEN, on the extracted netlist of the layout. The
+trim bench drives 1.0 uA into ibias from vdd and the input at 1.4 V common
+mode, and it feeds the trim pins from the corner's vdd.
 
 .. list-table::
    :header-rows: 1
@@ -163,49 +276,49 @@ corner's vdd.
      - fast (ff, 3.6 V, -40 C)
      - limit
    * - h at code 0, trim_low (mV)
-     - 0.30
-     - 0.14
-     - 0.37
+     - 0.47
+     - 0.53
+     - 0.38
      - at most 5
-   * - h at code 127, trim_high (mV)
-     - 34.6
-     - 57.3
-     - 20.1
+   * - h at code 255, trim_high (mV)
+     - 31.2
+     - 40.5
+     - 24.5
      - at least 17
    * - h at code 1 minus code 0 (mV)
-     - 0.26
-     - 0.36
-     - 0.15
+     - 0.20
+     - 0.25
+     - 0.16
      - at least 0.05 (project row)
    * - code nearest 5 mV, its h (mV)
-     - 15, 5.08
-     - 9, 4.80
-     - 26, 4.96
+     - 16, 4.94
+     - 13, 5.07
+     - 21, 4.94
      -
-   * - step near 5 mV (mV)
-     - 0.33
-     - 0.58
-     - 0.18
+   * - step near 5 mV, mean over the code either side (mV)
+     - 0.26
+     - 0.35
+     - 0.20
      -
    * - trip-point asymmetry at that code (mV)
-     - 0.0001
-     - 0.0001
-     - 0.0002
+     - 0.00002
+     - 0.00004
+     - 0.00007
      -
    * - overshoot at 6 mV/us (mV)
-     - 2.08
-     - 2.57
-     - 1.86
-     - at most 1.2 (project row, unmet)
+     - 0.88
+     - 1.12
+     - 0.75
+     - at most 1.2 (project row)
    * - delay at 6 mV/us (ns)
-     - 346
-     - 429
-     - 310
+     - 146
+     - 187
+     - 124
      - 20 (stretch, unmet)
    * - supply current, ibias excluded (uA)
-     - 34.0
-     - 34.0
-     - 34.3
+     - 32.7
+     - 32.0
+     - 33.2
      -
 
 h against code at every corner is in ``doc/comparator_h.csv``, which
@@ -224,45 +337,51 @@ columns say how each value was found (see the bench's README). Selected codes:
      - 16
      - 32
      - 64
-     - 127
+     - 128
+     - 255
    * - tt (mV)
-     - 0.30
-     - 0.56
-     - 0.84
-     - 1.45
-     - 2.74
-     - 5.41
-     - 10.60
-     - 19.91
-     - 34.65
-   * - slow (mV)
-     - 0.14
-     - 0.50
-     - 0.95
-     - 1.98
-     - 4.22
-     - 8.88
-     - 17.83
-     - 33.45
-     - 57.27
-   * - fast (mV)
-     - 0.37
-     - 0.52
+     - 0.47
      - 0.68
-     - 1.01
-     - 1.71
-     - 3.16
-     - 6.02
-     - 11.33
-     - 20.13
+     - 1.02
+     - 1.59
+     - 2.74
+     - 4.94
+     - 8.75
+     - 14.56
+     - 22.26
+     - 31.21
+   * - slow (mV)
+     - 0.53
+     - 0.79
+     - 1.20
+     - 1.91
+     - 3.36
+     - 6.16
+     - 11.05
+     - 18.60
+     - 28.68
+     - 40.49
+   * - fast (mV)
+     - 0.38
+     - 0.54
+     - 0.82
+     - 1.28
+     - 2.21
+     - 3.97
+     - 6.99
+     - 11.56
+     - 17.56
+     - 24.48
+
+h at a fixed code is 1.25 times tt at slow and 0.80 times tt at fast near
+5 mV, against 1.66 and 0.58 for the first comparator, because delta at code 0
+is drawn from dc and cc fingers of the same width, so that the narrow-width
+effects of the two cancel at every corner.
 
 The hysteresis is found from slow transient ramps, not from a DC sweep, because
 the ngspice DC analysis restarts from a fresh operating point when Newton
 fails and then lands on either branch of the latch. The bench's README gives
-the passes and their rates. A second simulation at tt, on the schematic of the
-sizing step before the trim unit was shortened (the input held at fixed levels
-and bisected to the static trip point), agreed with the bench within 7 uV at
-codes 0 and 20.
+the passes and their rates.
 
 The overshoot is the input beyond the DC trip point at the output edge under
 a 6 mV/us ramp at the code nearest 5 mV, the larger of the two directions, and
@@ -271,103 +390,131 @@ overshoot over the slope. The loop sees the same lag, which is why the
 calibration subtracts the overshoot of each code.
 
 The 120 mismatch samples of the specification's Monte Carlo rows run the bench
-in its short form, which measures only the supply current (28.4 to 38.2 uA over
-the three corners) because the calibrated rows come with the calibration.
+in its short form in CI, which measures only the supply current (26.7 to
+35.9 uA over the three corners).
+
+Hysteresis over mismatch
+------------------------
+
+``make characterise`` ran the trim bench on the extracted layout of commit
+811626b over 40 mismatch samples at each corner, with the seeds that signoff
+uses for its samples (1 to 40), crossing both trip points of code 0, of the
+corner's nominal code nearest 5 mV and of code 255 (build/characterise/tt,
+slow and fast). The figures are least, greatest and sigma as signoff prints
+them, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - h at code 0
+     - h at the nominal code (code)
+     - h at code 255
+     - trip-point asymmetry at the nominal code
+   * - tt
+     - 0 to 2.53, 0.60
+     - 3.22 to 7.05, 0.97 (16)
+     - 28.9 to 33.0, 0.93
+     - -13.6 to 12.2, 5.20
+   * - slow
+     - 0 to 2.62, 0.63
+     - 3.42 to 7.27, 0.98 (13)
+     - 38.1 to 42.2, 0.97
+     - -14.5 to 12.8, 5.27
+   * - fast
+     - 0 to 2.33, 0.55
+     - 3.29 to 6.99, 0.92 (21)
+     - 22.3 to 26.4, 0.89
+     - -13.5 to 12.2, 5.09
+
+No sample has h at code 0 above 4 mV or h at code 255 below 6 mV, so every
+sample can reach 5 mV with some code. Six of the 40 samples at each corner
+have no hysteresis at code 0, because their mismatch takes delta below 1 there;
+their h rises from a higher code on. At the nominal code the samples spread
+over about +-2 mV, which at 0.2 to 0.35 mV a step is up to about 10 codes
+either way, so the calibration searches the whole code range (lavtrimcells
+architecture, section 6). The asymmetry is the comparator's input offset,
+which shifts the window of the integrator output and not its width.
+
+The whole trim bench over mismatch samples 1 to 10 at tt
+(build/characterise/table) gives an overshoot of 0.84 to 0.98 mV at each
+sample's code nearest 5 mV (mean 0.92 mV, sigma 0.047 mV). Against the
+nominal 0.88 mV, which the calibration subtracts, the samples lie 0.03 mV
+below to 0.11 mV above, -0.6% to +2.2% of 5 mV in the trimmed h. That is the
+budget's row for the overshoot spread over mismatch. In one of the ten samples h is zero at codes 0 and 1, so the
+rise from code 0 to code 1 is zero there, while the row on that rise is judged
+at the nominal corners only.
+
+Against the schematic of candidate b in the comparator study (7 bits, code 0
+at slow 0.08 to 2.75 mV with sigma 0.70 mV, code 127 at fast 22.2 to 25.8 mV
+with sigma 0.95 mV), the layout keeps the same spread.
+
+The review draw of the comparator study (``--seed 9001``, 24 samples, tt) at
+code 16 gives 2.42 to 7.21 mV with sigma 1.22 mV (build/characterise/review),
+against 2.31 to 8.93 mV with sigma 1.6 mV for the first comparator's layout at
+its nominal code 15 in the design review. The review's own seed numbering could
+not be confirmed from its records, so this may be a different draw from the
+review's.
 
 Hand check of the hysteresis
 ----------------------------
 
-The hysteresis of this comparator is often estimated from the square-law
-expression
+The hysteresis of the cross-coupled stage is often estimated from the
+square-law expression, divided here by the preamplifier gain A:
 
-    h = 2 sqrt(I_tail / (uCox (W/L)q)) (sqrt(delta) - 1) / (sqrt(delta) + 1)
+    h = 2 sqrt(I_tail / (uCox (W/L)q)) (sqrt(delta) - 1) / (sqrt(delta) + 1) / A
 
-With the drawn sizes, I_tail = 33 uA (MT over MB is 66/2 at 1 uA), (W/L)q =
-30 and uCox = 74.8 uA/V2 (the slope of sqrt(Id) against Vgs of one 3.75/1 um
-input finger at Vgs = 1.6 V, tt, 27 C), the first factor is 2 x 0.1213 V.
-delta is (W/L)cc / (W/L)dc = (27.69 + 0.3214 code) / 26.31.
+The deck benches/trim/hand.sp (``make characterise``, build/characterise/hand,
+schematic at tt) gives A = 4.0036 from a DC sweep of +-1 mV and uCox =
+113.9 uA/V2 from the slope of sqrt(Id) against Vgs of one 1.25/0.5 um input
+finger at 3.5 uA with its source at 0.5 V (the stage's tail node sits at
+0.53 V). With I_tail = 28 uA and (W/L)q = 10, the first factor is 0.3135 V.
+delta is (W/L)cc / (W/L)dc = (11.5 + 0.225 code) / 10 with drawn widths, taking
+bit 0 as half a unit.
 
 .. list-table::
    :header-rows: 1
 
    * - code
      - delta, drawn
-     - h, square law (mV)
+     - h_s, square law (mV)
+     - h = h_s / A (mV)
      - h, trim bench at tt (mV)
      - ratio
      - delta that gives the bench's h
    * - 0
-     - 1.053
-     - 3.11
-     - 0.303
-     - 0.097
-     - 1.005
-   * - 15
-     - 1.236
-     - 12.83
-     - 5.075
-     - 0.396
-     - 1.087
+     - 1.150
+     - 10.95
+     - 2.74
+     - 0.474
+     - 0.173
+     - 1.025
+   * - 16
+     - 1.510
+     - 32.19
+     - 8.04
+     - 4.943
+     - 0.615
+     - 1.288
 
-The expression gives two and a half to ten times the measured hysteresis. The
-operating region of the input pair explains only a small part of that. At
-16.5 uA each input device runs in moderate inversion with gm/Id = 15.2 /V,
-against 16.5 /V from the square law, which lowers h by about 8%. The larger
-part comes from the loads. At the trip point the cross-coupled device of the
-off side leaves the triode region with its node still high, while the
-diode-connected device of the other side sits at Vsd = Vsg = 1.02 V. A DC sweep
-of the drawn dc load (17.1/0.65 um in 38 fingers) at the diode's gate voltage gives 16.4 uA at
-Vsd = 1.0 V and 14.5 uA at 0.5 V, so a few percent of output conductance are
-taken off delta, and near delta = 1 that is most of delta - 1. The effective
-delta in the last column is the one that the expression needs to give the
-measured h.
+The expression gives 1.6 to 6 times the measured hysteresis, the same pattern
+as on the first comparator (2.5 to 10 times). At the trip point the cc device
+of the off side leaves the triode region while the dc device of the other side
+sits at Vsd = Vsg, and the output conductance of the loads takes a few percent
+off delta, which near delta = 1 is most of delta - 1. The unit trim finger of
+0.45 um carries more current per um than the 0.5 um fingers of dc and cc
+(narrow-width effect), which the drawn delta does not count either. The last
+column is the delta that the expression needs to give the measured h. The
+check would catch a preamplifier gain of 2 or 8 (h off by a factor of 2) or a
+trim that lowers h.
 
 Corners outside the specification's table
 -----------------------------------------
 
-The trim bench was run once, outside CI, on the extracted netlist at the
-crossing corners (``signoff sim`` with four extra corners, ``--samples 0``).
-The comparator works at each of them, trim_low and trim_high hold, and the
-overshoot and delay follow the nominal corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - h code 0 (mV)
-     - h code 127 (mV)
-     - code nearest 5 mV
-     - overshoot (mV)
-     - delay (ns)
-     - current (uA)
-   * - ss, 3.0 V, -40 C
-     - 0.35
-     - 30.3
-     - 16
-     - 1.92
-     - 320
-     - 33.1
-   * - ff, 3.0 V, 125 C
-     - 0.08
-     - 40.3
-     - 15
-     - 2.36
-     - 394
-     - 34.5
-   * - sf, 3.3 V, 27 C
-     - 0.35
-     - 45.5
-     - 10
-     - 2.18
-     - 363
-     - 34.3
-   * - fs, 3.3 V, 27 C
-     - 0.24
-     - 25.2
-     - 22
-     - 2.21
-     - 369
-     - 33.5
+The crossing corners (slow and cold, fast and hot at low supply, sf and fs)
+have not been run on the redrawn comparator. The first comparator held
+trim_low and trim_high at each of them (study:crossings stays pending for the
+whole block).
 
 Open items
 ----------
@@ -377,21 +524,22 @@ Open items
 
    * - item
      - state
-   * - overshoot at most 1.2 mV (project row)
-     - unmet, 1.86 to 2.57 mV extracted, out of reach with this sizing after
-       three recorded attempts (doc/studies/overshoot_attempt1.rst to 3).
-       The extracted netlist with no wiring capacitance gives 0.86 mV at tt,
-       so a comparator with less load-node capacitance is needed. The
-       comparator study (doc/studies/comparator_candidates.rst) chose a
-       preamplifier of gain 4 ahead of the cross-coupled stage for the
-       redraw.
+   * - overshoot at most 0.6 mV at tt (the plan's aim)
+     - 0.88 mV. The row of 1.2 mV is met at every corner (1.12 mV at slow).
+   * - wiring budget of the comparator study
+     - missed on the load nodes (102 and 100 fF against 60 fF), between them
+       (13 fF against 5 fF) and on the preamplifier outputs (32 fF against
+       30 fF), printed by the stretch rows.
    * - delay at most 20 ns (stretch)
-     - unmet, 310 to 429 ns, because the delay is the overshoot over the slope
+     - unmet, 124 to 187 ns, because the delay is the overshoot over the slope
    * - step near 5 mV
-     - 0.33 mV at tt and 0.58 mV at slow against the plan's 0.2 and 0.28 mV. Half a step is still 3.3% and 5.8% of 5 mV, inside the 20% of the specification.
-   * - hysteresis over mismatch
-     - not run on the layout. The sizing study on the schematic (earlier trim
-       unit of 0.45/1.75 um) gave a sigma of h of 0.98 mV at code 0 and
-       1.48 mV near 5 mV at tt over 12 samples, and at slow code 0 stayed
-       below 4.1 mV over 40 samples. The 40-sample rows come with the
-       calibration.
+     - 0.26 mV at tt and 0.35 mV at slow, against the plan's 0.3 mV at tt.
+       Half a step is 2.6% and 3.5% of 5 mV.
+   * - bit weights for the calibration's check
+     - the increment of h of each bit alone over the one below is 2.62 to
+       2.72 for bit 1 over bit 0 and 1.54 to 2.07 for the others (trim tables
+       of the run above), inside the check's 1.4 to 2.8 but near its top for
+       bit 1 and its foot for bit 7. h bends down at the high codes, since
+       the steps shrink as delta grows.
+   * - crossing corners
+     - not run on the redrawn comparator

@@ -117,18 +117,19 @@ cases by hand and ran no simulation. The rows below keep the same columns.
      - blocks h_trimmed at slow
      - Overshoot row kept at 1.2 mV with 0.6 mV at tt as the aim, and the
        comparator redrawn.
-     - the comparator study (doc/studies/comparator_candidates.rst) picked a
-       preamplifier ahead of the cross-coupled stage, 0.54 to 0.85 mV on its
-       schematic with the wiring budget. The layout is open (redraw).
+     - the project row overshoot, met at every corner on the extracted
+       redrawn comparator (0.75 to 1.12 mV, signoff run on commit 811626b).
+       The aim of 0.6 mV at tt is missed (0.88 mV); see the comparator's
+       datasheet section.
    * - R12
      - Fresh mismatch samples spread h at the nominal code over 2 to 20 codes,
        wider than the search window of revision 2.
      - blocks h_trimmed_mc
      - Every sample searches the whole code range; code 0 at most 4 mV and
        code 127 at least 6 mV in every sample.
-     - the study's 40 samples on the schematics (code 0 at slow, code 127 at
-       fast, the nominal code at tt). On the layout: open (redraw). The
-       search: open (calibration).
+     - h at code 0, at the nominal code and at code 255 over 40 samples at
+       each corner on the extracted layout (``make characterise``, in the
+       comparator's datasheet section). The search: open (calibration).
    * - R13
      - The calibration derives the integrator slope from 1.0 uA at ibias. A
        bias block that delivers 1.15 uA leaves h near 5.8 mV before the other
@@ -153,7 +154,8 @@ cases by hand and ran no simulation. The rows below keep the same columns.
        wiring target reaches 1.2 mV at slow.
      - blocks the overshoot row
      - A schematic study picks a faster comparator before the layout.
-     - the comparator study.
+     - the comparator study, then the overshoot row at every corner on the
+       extracted layout.
    * - R16
      - The trim targets used the corner ratios of revision 2, so code 127 at
        25 mV at tt gives 14.5 mV at fast, and code 0 at 1.5 mV at tt plus the
@@ -161,8 +163,9 @@ cases by hand and ran no simulation. The rows below keep the same columns.
      - blocks trim_high at fast and code 0 over mismatch at slow
      - Code 127 at least 30 mV at tt and 18.5 mV at fast, code 0 at most
        0.6 mV at tt and 4 mV in every sample at slow.
-     - the study's nominal and mismatch runs on the schematics; the layout is
-       open (redraw).
+     - trim_low and trim_high at every corner on the extracted layout (code
+       255 at 31.2 mV at tt and 24.5 mV at fast, code 0 at 0.47 mV at tt),
+       and h at code 0 over 40 samples at slow (``make characterise``).
    * - R17
      - An error in the assumed slope lands whole in h, so relative to h it
        grows by h_loop / h.

@@ -236,9 +236,11 @@ Test cells
 The test cells are built by ``lavtrimcells.cells.primitives`` and listed in
 ``signoff/primitives.toml``. W is the width of one finger. Mirrors have one
 dummy finger at each end of the row. Pairs have a one-finger dummy device at
-each end of each row. Area and wiring capacitance are the figures of the run
-of ``signoff run signoff/primitives.toml`` on commit 8acc699, which ended SIGNOFF PASS, with
-drc, lvs and pex passing on all twelve cells. Every cell also passes the
+each end of each row, and a preamplifier has them at each end of its load
+row as well. Area and wiring capacitance are the figures of the run of
+``signoff run signoff/primitives.toml`` on commit 811626b, which ended SIGNOFF
+PASS, with drc, lvs and pex passing on all fourteen cells. The first twelve
+cells gave the same figures on commit 8acc699. Every cell also passes the
 guard-ring check.
 
 .. list-table::
@@ -336,6 +338,20 @@ guard-ring check.
      - 4 a side
      - 333.05
      - 73.21
+   * - prim_preamp_small
+     - nfet ABBA with diode loads of 0.5/2 um, inp inn outp outn tail vdd vss
+     - 1
+     - 1
+     - 4 a side
+     - 312.55
+     - 37.47
+   * - prim_preamp_large
+     - nfet ABBA with diode loads of 0.5/3.5 um, inp inn outp outn tail vdd vss
+     - 2
+     - 1
+     - 4 a side
+     - 368.64
+     - 43.77
 
 Mirror ratio row
 ----------------

@@ -1,4 +1,5 @@
 from dataclasses import replace
+import shutil
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,8 @@ from lavtrimcells.cells import common, comparator
 from lavtrimcells.cells import comparator_devices as sizes
 
 ROOT = Path(__file__).resolve().parents[1]
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
 
 
 def test_committed_schematic_is_the_generated_one(tmp_path):
@@ -52,11 +55,14 @@ def test_every_trim_finger_of_the_schematic_is_in_one_group():
     assert {device.drain for device in fingers if device.source == "vdd"} == {"loadp", "stackp0_1"}
 
 
-@pytest.mark.parametrize("bits", [range(2, 7), range(2, 4), range(3, 6)])
-def test_trim_order_is_symmetric_with_the_binary_counts(bits):
-    order = comparator.symmetric(bits)
-    assert order == order[::-1]
-    assert {bit: order.count(bit) for bit in bits} == {bit: 2 ** (bit - 2) for bit in bits}
+@needs_magic
+def test_low_trim_bits_sit_at_the_left_end_with_short_gate_tracks():
+    rows = comparator.side(common.new_layout(), "p", "loadp", "loadn")
+    lsb = rows[1][0]
+    ends = [lsb.ends[("gate", f"gatep{bit}")] for bit in range(comparator.BITS - 1)]
+    assert ends == sorted(ends) and ends[0] < ends[-1] <= lsb.right
+    assert ends[-2] < lsb.ends[("drain", "loadp")] <= lsb.right
+    assert ("gate", "loadp") not in rows[0][0].tracks
 
 
 def test_bias_units_must_hold_the_tail_currents(monkeypatch):

@@ -114,18 +114,6 @@ def interleave(first, first_count, second, second_count):
     return labels
 
 
-def symmetric(bits):
-    """Trim units of the given bits in a mirror-symmetric order, the smallest in the middle."""
-    half = []
-    for bit in sorted(bits, reverse=True):
-        half += [bit] * (2 ** (bit - 2))
-    middle = [] if 2 not in bits else [2]
-    outer = [bit for bit in half if bit != 2]
-    left = [bit for index, bit in enumerate(outer) if index % 2 == 0]
-    right = [bit for index, bit in enumerate(outer) if index % 2 == 1]
-    return left + middle + right[::-1]
-
-
 def side(layout, side_name, node, opposite):
     """The load row and the trim rows of one side, each row on this side's load node only.
 
@@ -162,13 +150,13 @@ def loads(layout, side_name, node, opposite):
     return block.finish(join=False)
 
 
-def switches(layout, side_name, opposite, extra=()):
+def switches(layout, side_name, opposite):
     """Per bit a pass switch from the opposite load node (gate trimb) and a pull-up to vdd (gate trim)."""
     block = group.new(layout, f"{CELL}_switches_{side_name}", "pfet", "vdd")
     # the opposite load node takes the track next to the source bar, beside one gate net only
     segments = [([opposite, f"gate{side_name}{bit}", "vdd"], [f"trimb{bit}", f"trim[{bit}]"]) for bit in range(BITS)]
     rows = [(row.build(layout, f"{CELL}_switches_{side_name}_row", "pfet", 0.5, 0.5, segments, "vdd", partial=True), "vdd")]
-    block.stack(rows + list(extra))
+    block.stack(rows)
     return block.finish(join=False)
 
 

@@ -149,9 +149,8 @@ def units(width, length, bits):
     return tuple(Size(round(width * 2 ** bit, 4), length, 2 ** bit) for bit in range(bits))
 
 
-# Below one unit the trim has a group of two unit fingers in series. It gives 0.38 to 0.43 of a
-# unit over the corners, not a half, because of the stack's body effect (a DC operating point
-# of the kit's models at 1.0 to 1.4 V of gate drive).
+# Below one unit the trim has a group of two unit fingers in series. Its weight is below half a
+# unit, because of the stack's body effect, which the bit-weight check allows.
 UNIT = Size(0.45, 0.5)
 COMPARATOR = Sizing(
     tail=28,
