@@ -56,7 +56,8 @@ study: study-netlists
 
 # the comparator over mismatch on its extracted layout, outside CI: h at code 0, at the nominal code
 # nearest 5 mV of each corner and at the top code over 40 samples, the whole trim bench over 10
-# samples at tt, and the review draw of the study, after make build; a missed figure is a result and does not stop the rest
+# samples at tt, the review draw of the study and the crossing corners, after make build; a missed
+# figure is a result and does not stop the rest
 CHARACTERISE = benches/trim/characterise.toml
 NEAR_TT ?= 16
 NEAR_SLOW ?= 13
@@ -68,3 +69,4 @@ characterise:
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner fast --at code=0,$(NEAR_FAST),255 --out build/characterise/fast
 	-signoff sim $(CHARACTERISE) trim --samples 10 --corner tt --at table=1 --out build/characterise/table
 	-signoff sim $(CHARACTERISE) trim --samples 24 --seed 9001 --corner tt --at code=$(NEAR_TT) --out build/characterise/review
+	-signoff sim $(CHARACTERISE) trim --samples 0 --corner ss_cold,ff_hot_low,sf,fs --out build/characterise/crossings

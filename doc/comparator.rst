@@ -511,10 +511,54 @@ trim that lowers h.
 Corners outside the specification's table
 -----------------------------------------
 
-The crossing corners (slow and cold, fast and hot at low supply, sf and fs)
-have not been run on the redrawn comparator. The first comparator held
-trim_low and trim_high at each of them (study:crossings stays pending for the
-whole block).
+The trim bench was run once, outside CI, on the extracted layout of commit
+811626b at the crossing corners of the plan (``make characterise``,
+build/characterise/crossings). The comparator holds no resistor or
+capacitor device, so the corners of passives against transistors are those
+of its transistors and were not run apart. trim_low, trim_high and the
+overshoot row hold at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - h code 0 (mV)
+     - h code 255 (mV)
+     - code nearest 5 mV
+     - overshoot (mV)
+     - delay (ns)
+     - current (uA)
+   * - ss, 3.0 V, -40 C
+     - 0.52
+     - 24.1
+     - 21
+     - 0.83
+     - 139
+     - 30.6
+   * - ff, 3.0 V, 125 C
+     - 0.28
+     - 42.8
+     - 13
+     - 1.07
+     - 179
+     - 32.8
+   * - sf, 3.3 V, 27 C
+     - 0.43
+     - 30.1
+     - 17
+     - 0.88
+     - 147
+     - 33.4
+   * - fs, 3.3 V, 27 C
+     - 0.50
+     - 32.4
+     - 15
+     - 0.90
+     - 151
+     - 31.9
+
+study:crossings stays pending for the whole block, whose other cells are not
+drawn yet.
 
 Open items
 ----------
@@ -541,5 +585,3 @@ Open items
        of the run above), inside the check's 1.4 to 2.8 but near its top for
        bit 1 and its foot for bit 7. h bends down at the high codes, since
        the steps shrink as delta grows.
-   * - crossing corners
-     - not run on the redrawn comparator
