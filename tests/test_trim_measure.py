@@ -815,3 +815,19 @@ def test_mismatch_sample_with_the_table_runs_the_whole_bench(capsys, environment
     assert code == 0, err
     assert "overshoot_mv = " in out and "code_near5 = 44" in out
     assert "whole table" in out
+
+
+@pytest.mark.parametrize("value", ["yes", "2", "0.5", "-1"])
+def test_mismatch_sample_with_a_garbled_table_flag_fails(capsys, environment, value):
+    environment.update(SIGNOFF_SEED="3", SIGNOFF_TABLE=value)
+    code, out, err = run_bench(capsys, environment)
+    assert code == 1 and out == ""
+    assert "neither 0 nor 1" in err
+
+
+def test_mismatch_sample_with_the_table_off_takes_its_code(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    environment.update(SIGNOFF_SEED="3", SIGNOFF_TABLE="0.0", SIGNOFF_CODE="5.0")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    assert "h_code5_sample_mv = " in out and "overshoot_mv" not in out

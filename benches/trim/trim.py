@@ -502,6 +502,17 @@ def whole(text):
     return int(value)
 
 
+def table_asked(text):
+    """The corner parameter table, 0 or 1 as signoff passes it; anything else fails."""
+    try:
+        value = float(text or 0)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TABLE {text!r} is neither 0 nor 1") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_TABLE {text!r} is neither 0 nor 1")
+    return value == 1.0
+
+
 def one_code(setting, code, emit):
     """Both trip points of one code down to the fine pass, for a mismatch sample."""
     budget = Budget(2 * len(CHAIN) + SPARE)
@@ -549,7 +560,7 @@ def main(environment=None, arguments=()):
     seed = environment.get("SIGNOFF_SEED", "")
     if seed:
         try:
-            if environment.get("SIGNOFF_TABLE", "0") not in ("", "0", "0.0"):
+            if table_asked(environment.get("SIGNOFF_TABLE", "")):
                 used = measure(setting(environment), emit)
                 print(f"note: mismatch sample {seed}: whole table, {used} crossings of at most {CROSSINGS}")
             elif environment.get("SIGNOFF_CODE"):

@@ -46,8 +46,8 @@ def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, loc
 
     Each segment is one device in its own diffusion. A stripe net of None is
     left unwired, as between the fingers of a stack. The Row's tracks map
-    ("drain", net) and ("gate", net) to the y of a met3 track that runs the
-    whole row; a net that is both (a diode) has two. A pitch wider than the
+    ("drain", net) and ("gate", net) to the y of a met3 track along the row;
+    a net that is both (a diode) has two. A pitch wider than the
     default lowers the coupling between tracks. The gates of a net in local are
     joined on met1 to the neighbouring stripe of the same net and get no
     track, which keeps a diode's gate wiring to the finger itself. With partial,

@@ -155,9 +155,10 @@ Outside CI, `characterise.toml` runs the same script with two more corner
 parameters. With `--at code=N` a sample crosses both trip points of code N
 down to the fine pass and prints h_codeN_sample_mv and asymmetry_sample_mv.
 With `--at table=1` a sample runs the whole bench as at a nominal corner. A
-code outside 0 to 255 or not a whole number fails the run. `make characterise`
-runs every mismatch run of the datasheet on the extracted layout, each into
-its own folder under build/characterise.
+table flag other than 0 or 1, or a code outside 0 to 255 or not a whole
+number, fails the run. `make characterise` runs every mismatch run of the
+datasheet and the crossing corners on the extracted layout, each into its own
+folder under build/characterise.
 
 ## Wiring
 
