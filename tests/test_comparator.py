@@ -69,3 +69,11 @@ def test_bias_units_must_hold_the_tail_currents(monkeypatch):
     monkeypatch.setattr(comparator, "SIZING", replace(sizes.COMPARATOR, tail=30))
     with pytest.raises(ValueError, match="tail currents"):
         comparator.bias(common.new_layout())
+
+
+@pytest.mark.parametrize("change", [{"cross": sizes.Size(12.1, 0.5, 20)}, {"cross": sizes.Size(11.5, 0.6, 23)},
+                                    {"trim": (sizes.Size(0.45, 0.5),) + sizes.COMPARATOR.trim[1:]}])
+def test_a_sizing_that_the_rows_cannot_hold_fails(monkeypatch, change):
+    monkeypatch.setattr(comparator, "SIZING", replace(sizes.COMPARATOR, **change))
+    with pytest.raises(ValueError, match="hold"):
+        comparator.side(common.new_layout(), "p", "loadp", "loadn")

@@ -122,23 +122,29 @@ def side(layout, side_name, node, opposite):
     nodes, so only it takes the wide track pitch.
     """
     unit = SIZING.trim[1]
+    diode, cross = SIZING.diode, SIZING.cross
+    if (diode.width / diode.fingers, diode.length) != (cross.width / cross.fingers, cross.length):
+        raise ValueError("the load row holds dc and cc fingers of one size")
+    if SIZING.trim[0].series != 2 or any(size.fingers != 2 ** (bit - 1) for bit, size in enumerate(SIZING.trim) if bit):
+        raise ValueError("the trim rows hold a stack of two for bit 0 and 2**(k-1) unit fingers for bit k")
     names = {"d": (node, node), "c": (node, opposite)}
     for bit in range(BITS):
         names[str(bit)] = (node, f"gate{side_name}{bit}")
-    load_pattern = interleave("d", SIZING.diode.fingers // 2, "c", SIZING.cross.fingers // 2)
+    load_pattern = interleave("d", diode.fingers // 2, "c", cross.fingers // 2)
     msb = [str(BITS - 1)] * (2 ** (BITS - 3))
     # the low bits, set near the nominal code, sit at the left end, where their gate tracks end
     lsb = [str(bit) for bit in range(2, BITS - 1) for _ in range(2 ** (bit - 2))]
     lows = [(["vdd", None, node], [f"gate{side_name}0"] * 2), (["vdd", node], [f"gate{side_name}1"])]
-    lone = [(["vdd", node], [opposite])] * (SIZING.cross.fingers % 2)
+    lone = [(["vdd", node], [opposite])] * (cross.fingers % 2)
 
     rows = []
-    for label, pattern, w, before, after, pitch in (
-            ("load", load_pattern, SIZING.diode.width / SIZING.diode.fingers, [], lone, SPREAD),
-            ("lsb", lsb, unit.width, lows, [], row.TRACK_PITCH), ("msb", msb, unit.width, [], [], row.TRACK_PITCH)):
+    for label, pattern, w, length, before, after, pitch in (
+            ("load", load_pattern, diode.width / diode.fingers, diode.length, [], lone, SPREAD),
+            ("lsb", lsb, unit.width, unit.length, lows, [], row.TRACK_PITCH),
+            ("msb", msb, unit.width, unit.length, [], [], row.TRACK_PITCH)):
         stripes, gates = units(pattern, names, "vdd")
         segments = before + row.with_dummies(stripes, gates, "vdd", "vdd") + after
-        rows.append((row.build(layout, f"{CELL}_{side_name}_{label}", "pfet", w, unit.length, segments, "vdd",
+        rows.append((row.build(layout, f"{CELL}_{side_name}_{label}", "pfet", w, length, segments, "vdd",
                                pitch=pitch, local=(node,), partial=True), "vdd"))
     return rows
 
