@@ -1,6 +1,6 @@
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SCHEMATICS = asdm_comparator
+SCHEMATICS = asdm_comparator asdm_integrator
 STUDY_SCHEMATICS = study_comparator_first study_comparator_a study_comparator_b
 STUDY = benches/comparator_study/study.toml
 CONFIGS = primitives asdm
@@ -14,6 +14,7 @@ build: layouts netlists
 layouts:
 	$(PYTHON) -m lavtrimcells.cells.primitives
 	$(PYTHON) -m lavtrimcells.cells.comparator
+	$(PYTHON) -m lavtrimcells.cells.integrator
 
 netlists: $(SCHEMATICS:%=build/xschem/%.spice)
 
@@ -22,8 +23,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
 	test -s $@
 
+# the MIM test cells hold no transistor, so the guard-ring check has nothing to judge in them
 checks:
-	set -e; for gds in build/gds/*.gds; do $(PYTHON) -m lavtrimcells.checks.guardring $$gds; done
+	set -e; ls build/gds/*.gds >/dev/null; for gds in build/gds/*.gds; do \
+	  case $$gds in */prim_mim_*) ;; *) $(PYTHON) -m lavtrimcells.checks.guardring $$gds ;; esac; done
 
 signoff:
 	set -e; for config in $(CONFIGS); do signoff run signoff/$$config.toml; done
@@ -70,3 +73,12 @@ characterise:
 	-signoff sim $(CHARACTERISE) trim --samples 10 --corner tt --at table=1 --out build/characterise/table
 	-signoff sim $(CHARACTERISE) trim --samples 24 --seed 9001 --corner tt --at code=$(NEAR_TT) --out build/characterise/review
 	-signoff sim $(CHARACTERISE) trim --samples 0 --corner ss_cold,ff_hot_low,sf,fs --out build/characterise/crossings
+
+# the integrator at the crossing corners on its extracted layout, and the hand check of its load
+# noise at tt on the schematic, outside CI, after make build; a missed figure is a result and does
+# not stop the rest
+INTEGRATOR_CHARACTERISE = benches/integrator/characterise.toml
+.PHONY: characterise-integrator
+characterise-integrator: netlists
+	-signoff sim $(INTEGRATOR_CHARACTERISE) integrator offset noise cmfb --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/integrator_crossings
+	-signoff sim $(INTEGRATOR_CHARACTERISE) noise_hand --schematic --corner tt --out build/characterise/integrator_hand

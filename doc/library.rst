@@ -125,7 +125,9 @@ their left edges aligned, ties each group's rail up to met3 at the bottom-left
 corner of its ring, and returns the left terminals of every net.
 ``channel.route_nets(top, terminals, right, order)`` draws one met4 spine for
 each net, left of ``right`` in the given order at 0.74 um pitch, and runs each
-terminal's met3 stub left to its spine. An entry of ``order`` that names no
+terminal's met3 stub left to its spine. A terminal may also lie left of the
+spines, as those of a MIM array placed beside the channel do, and its stub
+then runs right, past the spine's via. An entry of ``order`` that names no
 net (``None``) leaves its slot empty, which puts space beside a spine. An
 entry that is a tuple of nets puts them in one slot, which suits nets in
 different groups. Their spines must then lie at least a met4 space apart
@@ -177,6 +179,141 @@ share the diffusion.
 the middle of the row, so every branch has its centroid there. The smallest
 count goes in the middle. At most one count may be odd, and two or more odd
 counts raise ``ValueError``.
+
+MIM capacitor arrays
+--------------------
+
+``lavtrimcells.layout.mim`` draws arrays of equal square
+``sky130_fd_pr__cap_mim_m3_1`` units on a common-centroid plan, inside a ring
+of dummy units. The unit is drawn once by Magic's generator
+(``sky130::sky130_fd_pr__cap_mim_m3_1_draw``) and cached as
+``mim_sSIDE.gds`` beside the MOSFETs. The generator always draws the bottom
+plate's contact (a met3 tab, a via3 column and a met4 strip) right of the
+capm, 1.66 um beyond it. The unit is used as drawn, because that contact is
+part of a clean single device and gives the dummies their tie.
+
+``mim.array(layout, name, caps, side, grid, rail="vss", ring=True)`` draws
+the array as a new cell and returns an ``Array``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - parameter
+     - meaning
+   * - caps
+     - a label for each capacitor, mapped to (top net, bottom net, unit
+       count), for example ``{"a": ("vintp", "vintn", 12), "b": ("vintn",
+       "vintp", 12)}``. A capacitor with both plates on one net raises
+       ``ValueError``.
+   * - side
+     - side of the square unit, 2 to 30 um (the generator's range), snapped
+       to the grid. Any other side raises ``ValueError``.
+   * - grid
+     - (rows, columns) of the plan
+   * - rail
+     - net of every dummy
+   * - ring
+     - a ring of dummy units round the grid
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - attribute
+     - content
+   * - cell
+     - the array cell, which holds one instance of the unit for each position
+   * - bbox
+     - (x1, y1, x2, y2) in um
+   * - terminals
+     - every net, the rail included, mapped to one (x, y) point at the end of
+       a met3 stub on the right edge
+   * - plan, origins, nets
+     - the plan, and for each (row, column) the capm's lower-left corner and
+       the (top, bottom) nets. A ring position has row or column -1, or the
+       grid's own row or column count.
+
+The terminals lie at 0.7 um pitch, so ``channel.route_nets`` can run their
+stubs to met4 spines placed right of the array. ``mim.label(array)`` labels
+every net on its terminal, as the test cells do. Only the array's own wiring
+runs over the units.
+
+Plan
+~~~~
+
+``mim.plan(counts, grid)`` gives ``plan[row][column]``, row 0 at the bottom,
+with ``None`` for a dummy. Every label holds pairs of positions that mirror
+each other through the grid's centre, so every capacitor has its centroid
+there. An odd count takes the centre, and more than one odd count, an odd
+count on a grid with no centre, or more units than positions raise
+``ValueError``. Pairs are dealt from the centre outwards to the label that is
+furthest behind its share, so the unused positions are the outermost. Pairs
+are then exchanged between labels while that lowers the number of
+neighbours with the same label. Two labels of 12 units on a 5 x 5 grid come
+out as a checkerboard with a dummy at the centre.
+
+Array wiring
+~~~~~~~~~~~~
+
+Every top plate sends a met4 stub left, across the gap beside its column, to
+a vertical met3 line of its net. Every bottom plate sends a met3 stub down to
+a horizontal met4 line of its net in the gap below its row. A stub crosses
+the lines of other nets on the other metal, so no order of the units is
+excluded. The column lines rise to a horizontal met4 exit line for each net
+in the gap under the ring's top row. The row lines run right to a vertical
+met3 bus for each net in the gap left of the ring's right column, and the
+buses rise to the exit lines. The exit lines leave through that gap in the
+ring, where each drops to its met3 terminal.
+
+Lines are 0.4 um wide at 0.7 um pitch, and stubs are 1 um wide. Any met3
+that is not a unit's own plate stays 1.34 um from every capm (capm.2b_a of
+the kit's KLayout deck, which matches Magic's spacing of met3 to MiM cap).
+The width of each gap follows from the number of lines it holds. The inner
+gaps of a direction are all equal, and the two ring gaps of a direction are
+equal, so the unit positions keep the plan's point symmetry.
+
+Every dummy joins its top plate to its own bottom plate contact on met4, so
+no plate floats. A dummy inside the grid also reaches a row line of the rail.
+The ring units are joined on met4 all round except at the exit gap, and the
+corner unit above that gap is tied to the rail's exit line.
+
+The array of the example above, with 28.7 um units on a 5 x 5 grid and the
+ring, is 232.56 x 221.98 um. Each side has 12 units of 1.669 pF by 2 fF/um2
+and 0.19 fF/um, 20.03 pF in all.
+
+Schematic and LVS
+~~~~~~~~~~~~~~~~~
+
+``mim.capacitors(caps, side, grid, rail, ring)`` lists the units and dummies
+of the array that ``array`` draws from the same arguments, in the order of
+its positions, as ``schematic.Capacitor(name, top, bottom, width, length)``.
+Units are named ``C`` with the label and a count (``Ca1``) and dummies
+``Cdummy1`` onward. ``schematic.spice`` and ``schematic.schematic`` take them
+beside MOSFETs. The schematic places the kit's symbol
+``sky130_fd_pr/cap_mim_m3_1.sym``, whose pin c0 is the top plate (met4) and
+c1 the bottom plate (met3), the order in which Magic extracts the device.
+
+The schematic keeps the dummies. signoff's lvs drops every capacitor whose
+two plates share a net, on both sides, before netgen compares. The kit's
+netgen set-up merges parallel ``cap_mim_m3_1`` by adding area and value and
+does not permute the two pins, so a unit drawn the other way round fails lvs.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction rules of the kit add a met4 to met3 overlap capacitance
+(84.03 aF/um2 and a sideoverlap of 70.52 aF/um) under every top plate, in
+parallel with the device, although the capm shields that area in silicon.
+This is 37.8 fF for a 20 um unit and 75.3 fF for a 28.7 um unit, or about
+4.5% of the unit. An extraction of the example array gives 2.02 pF of
+wiring between vintp and vintn, so its two sides read 41.97 pF in
+simulation where 40 pF is drawn.
+
+The simulations of signoff use the kit's combined models, in which
+``cap_mim_m3_1`` has 2 fF/um2 on (W + 0.15 um) x (L + 0.15 um) and no
+perimeter term. A 20 um unit then has 812.0 fF and a 28.7 um unit 1.665 pF,
+0.4% and 0.3% below 2 fF/um2 and 0.19 fF/um on the drawn size.
 
 Wiring
 ------
@@ -240,8 +377,15 @@ each end of each row, and a preamplifier has them at each end of its load
 row as well. Area and wiring capacitance are the figures of the run of
 ``signoff run signoff/primitives.toml`` on commit 811626b, which ended SIGNOFF
 PASS, with drc, lvs and pex passing on all fourteen cells. The first twelve
-cells gave the same figures on commit 8acc699. Every cell also passes the
-guard-ring check.
+cells gave the same figures on commit 8acc699. Every cell with MOS devices
+also passes the guard-ring check.
+
+The two MIM cells hold two capacitors, ``a`` (a_top, a_bot) and ``b`` (b_top,
+b_bot), in a ring of dummy units on vss. Their W and L are those of one unit.
+Their figures come from the run of ``signoff run signoff/primitives.toml``
+made with the MIM arrays over commit d5993b7, which ended SIGNOFF PASS with
+drc, lvs and pex passing on all sixteen cells. Their wiring capacitance holds
+Magic's overlap capacitance under the top plates (see Extracted capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +496,20 @@ guard-ring check.
      - 4 a side
      - 368.64
      - 43.77
+   * - prim_mim_pair_small
+     - MIM pair on a 2 x 2 grid, a_top a_bot b_top b_bot vss
+     - 5
+     - 5
+     - 2 units a side
+     - 1174.11
+     - 59.89
+   * - prim_mim_pair_large
+     - MIM pair on a 3 x 3 grid, centre a dummy, a_top a_bot b_top b_bot vss
+     - 20
+     - 20
+     - 4 units a side
+     - 14096.09
+     - 632.48
 
 Mirror ratio row
 ----------------
@@ -430,3 +588,67 @@ a much larger mirror. No row holds mismatch.
 
 Not simulated: the pfet mirrors, the pairs and the lone devices, which are
 checked by drc, lvs, pex and the guard-ring check only.
+
+MIM ratio row
+-------------
+
+The bench ``benches/mim/mim.sp`` drives the top plate of one side of
+``prim_mim_pair_large`` with 1 V at 1 MHz, holds every other net at AC ground
+and reads the current into that side's own bottom plate, so coupling to the
+other nets stays out of the figure. It does this for each side and prints the
+capacitances as ``ca_pf`` and ``cb_pf``, the ratio error (Ca / Cb - 1) in
+percent as ``ratio_error_signed_pct`` and its magnitude as
+``ratio_error_pct``. A side that reads no capacitance prints no figures, so
+the row fails.
+
+Row ``mim_ratio`` holds the magnitude to at most 0.4% in each of 40 mismatch
+samples at tt. The other corners are left out because the kit's capacitance
+corners scale both sides alike. Without mismatch the error is +0.0006% at tt,
++0.0005% at slow and +0.0008% at fast.
+
+The limit follows the mismatch coefficient of the kit's model file for
+``cap_mim_m3_1``, 2.8% / sqrt(W L) for one device with W and L in um. Each
+side is four independent 20 um units, so the hand figure for the ratio is
+2.8% / 19.975 x sqrt(2 / 4) = 0.099% (W and L narrowed by the model's
+0.025 um). The limit is four times that, so 40 samples at this coefficient
+would all hold with a probability of 99.7%, with room for a systematic error
+of the wiring.
+
+The figures below are those of the named run above. The sigma is that of
+the signed error over the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - hand
+     - simulated
+   * - capacitance of a side at tt (pF)
+     - 3.261
+     - 3.399
+   * - sigma of the ratio error, coefficient of the model file (%)
+     - 0.099
+     - 0.0173
+   * - sigma of the ratio error, coefficient of the combined models (%)
+     - 0.0165
+     - 0.0173
+   * - ratio error, least and greatest of 40 samples (%)
+     -
+     - -0.0411, +0.0370
+
+The hand capacitance is 2 fF/um2 and 0.19 fF/um on the four drawn 20 um
+units. The simulated one holds 3.248 pF of the combined models and 0.151 pF
+of Magic's overlap capacitance under the top plates (see Extracted
+capacitance), which together give the figure to within 0.01%.
+
+The simulated sigma is 5.7 times below the hand figure from the model file,
+because signoff simulates the kit's combined models, whose mismatch for
+``cap_mim_m3_1`` is 0.47% / sqrt((W + 0.15) (L + 0.15)). With that
+coefficient the hand figure is 0.47% / 20.15 x sqrt(2 / 4) = 0.0165%, 5% below
+the simulated sigma, which is within the spread of a 40-sample estimate
+(about 11%). The row keeps the model file's coefficient, the larger of the
+two, until the project settles which one it designs to.
+
+``prim_mim_pair_small`` is not simulated and is checked by drc, lvs and pex
+only.

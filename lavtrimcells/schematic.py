@@ -11,6 +11,7 @@ SHARED = (
     "ad=\"'W * 0.145'\" pd=\"'W + 0.29'\" as=\"'W * 0.145'\" ps=\"'W + 0.29'\" "
     "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0"
 )
+CAPACITOR = "cap_mim_m3_1"
 PIN_SYMBOLS = {"inout": "iopin.sym", "in": "ipin.sym", "out": "opin.sym"}
 
 COLUMNS = 8
@@ -44,6 +45,21 @@ class Device:
         return SHARED if self.shared else GEOMETRY
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """A cap_mim_m3_1 of W x L um; the top plate (met4) is the symbol's c0, the bottom plate (met3) its c1."""
+
+    name: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+
+    def __post_init__(self):
+        if self.width <= 0 or self.length <= 0:
+            raise ValueError(f"{self.name}: W and L must be positive")
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -60,6 +76,10 @@ def spice(cell, ports, devices):
     check(devices)
     lines = [f".subckt {cell} {' '.join(name for name, _ in ports)}"]
     for device in devices:
+        if isinstance(device, Capacitor):
+            lines.append(f"X{device.name} {device.top} {device.bottom} sky130_fd_pr__{CAPACITOR} "
+                         f"W={number(device.width)} L={number(device.length)} MF=1 m=1")
+            continue
         lines.append(
             f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
             f"sky130_fd_pr__{MODELS[device.kind]} L={number(device.length)} W={number(device.width)} "
@@ -84,6 +104,18 @@ def schematic(devices, ports, note):
     for index, device in enumerate(devices):
         x = 200 + (index % COLUMNS) * PITCH_X
         y = 100 + (index // COLUMNS) * PITCH_Y
+        if isinstance(device, Capacitor):
+            lines += [
+                f"C {{sky130_fd_pr/{CAPACITOR}.sym}} {x} {y} 0 0 {{name={device.name}",
+                f"W={number(device.width)}", f"L={number(device.length)}", "MF=1",
+                f"model={CAPACITOR}", "spiceprefix=X", "}",
+            ]
+            for (x0, y0, x1, y1, rotation), net in zip(((x, y - 30, x, y - 60, 3), (x, y + 30, x, y + 60, 1)),
+                                                       (device.top, device.bottom)):
+                label += 1
+                lines.append(f"N {x0} {y0} {x1} {y1} {{lab={net}}}")
+                lines.append(pin_label(x1, y1, rotation, net, label))
+            continue
         lines += [
             f"C {{sky130_fd_pr/{MODELS[device.kind]}.sym}} {x} {y} 0 0 {{name={device.name}",
             f"L={number(device.length)}", f"W={number(device.width)}", f"nf={device.fingers}", "mult=1",

@@ -349,3 +349,16 @@ def test_partial_tracks_end_at_their_last_via():
     assert full.ends[("gate", "g")] == full.right == full.ends[("gate", "h")]
     assert short.ends[("gate", "g")] < short.ends[("gate", "h")] <= short.right
     assert short.ends[("drain", "d")] < short.ends[("gate", "h")]
+
+
+@pytest.mark.parametrize("terminal_x", [-5.0, 5.0])
+def test_channel_stub_covers_the_via_from_either_side(terminal_x, channel_cell):
+    spines = channel.route_nets(channel_cell, {"a": [(terminal_x, 0.0)]}, 0.0, ["a"])
+    x = spines["a"][0]
+    met3 = db.Region(channel_cell.shapes(channel_cell.layout().layer(70, 20))).merged()
+    via = db.Region(channel_cell.shapes(channel_cell.layout().layer(70, 44)))
+    assert via.count() == 1
+    # the via's met3 enclosure and the stub form one shape that reaches the terminal
+    assert met3.count() == 1
+    box = met3.bbox()
+    assert box.left * 0.001 <= min(x, terminal_x) + 1e-9 and box.right * 0.001 >= max(x, terminal_x) - 1e-9

@@ -2,7 +2,8 @@
 
 import sys
 
-from ..layout import group, mirror, pair, row
+from .. import schematic
+from ..layout import group, mim, mirror, pair, row
 from . import common
 
 CELLS = {}
@@ -98,12 +99,43 @@ def prim_device_p_large(layout):
     return device(layout, "prim_device_p_large", "pfet", 4.0, 2.0, 3, "vdd")
 
 
+MIM_PORTS = ["a_top", "a_bot", "b_top", "b_bot", "vss"]
+MIM_PAIRS = {
+    "prim_mim_pair_small": ({"a": ("a_top", "a_bot", 2), "b": ("b_top", "b_bot", 2)}, 5.0, (2, 2)),
+    "prim_mim_pair_large": ({"a": ("a_top", "a_bot", 4), "b": ("b_top", "b_bot", 4)}, 20.0, (3, 3)),
+}
+
+
+@cell
+def prim_mim_pair_small(layout):
+    return mim.array(layout, "prim_mim_pair_small", *MIM_PAIRS["prim_mim_pair_small"])
+
+
+@cell
+def prim_mim_pair_large(layout):
+    return mim.array(layout, "prim_mim_pair_large", *MIM_PAIRS["prim_mim_pair_large"])
+
+
+def mim_netlist(name):
+    """The schematic netlist of a MIM test cell, from the plan that draws its layout."""
+    caps, side, grid = MIM_PAIRS[name]
+    rows, columns = grid
+    units = caps["a"][2]
+    heading = (f"* two cap_mim_m3_1 of {units} units of {side:g} x {side:g} um, common centroid "
+               f"in a {rows} x {columns} grid in a ring of dummies\n")
+    ports = [(net, "inout") for net in MIM_PORTS]
+    return heading + schematic.spice(name, ports, mim.capacitors(caps, side, grid))
+
+
 def build(names=None, folder="build/gds"):
     for name in names or CELLS:
         layout = common.new_layout()
-        group = CELLS[name](layout)
-        common.label_terminals(group)
-        common.write(layout, group.cell, folder)
+        block = CELLS[name](layout)
+        if isinstance(block, mim.Array):
+            mim.label(block)
+        else:
+            common.label_terminals(block)
+        common.write(layout, block.cell, folder)
 
 
 if __name__ == "__main__":

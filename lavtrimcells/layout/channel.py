@@ -14,6 +14,8 @@ SPINE_PITCH = 0.74
 def route_nets(cell, terminals, right, order=None):
     """terminals maps a net to its (x, y) met3 points; spines stand left of right.
 
+    A terminal may lie on either side of its spine.
+
     Returns the x of each net's spine. A net with a single terminal still gets
     a spine, so that it can carry the port label. An entry of order that is
     None leaves its slot empty, and a tuple of nets shares one slot among nets
@@ -41,7 +43,8 @@ def route_nets(cell, terminals, right, order=None):
         for low, high, net in spans:
             route.vwire(cell, "met4", x, low, high, SPINE_WIDTH)
             for tx, y in terminals[net]:
-                route.hwire(cell, "met3", x - 0.2, tx, y, row.TRACK_WIDTH)
+                # a stub from the left runs past the spine, so that it covers the via
+                route.hwire(cell, "met3", x - 0.2 if tx > x else x + 0.2, tx, y, row.TRACK_WIDTH)
                 route.via(cell, x, y, "met3", "met4", horizontal=True)
             spines[net] = (x, low, high)
     return spines

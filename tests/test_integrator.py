@@ -1,0 +1,80 @@
+import shutil
+from collections import Counter
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from lavtrimcells.cells import integrator
+from lavtrimcells.cells import integrator_devices as sizes
+from lavtrimcells.cells.comparator_devices import Size
+from lavtrimcells.schematic import Capacitor
+
+ROOT = Path(__file__).resolve().parents[1]
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
+
+
+def test_committed_schematic_is_the_generated_one(tmp_path):
+    sizes.write(tmp_path)
+    for suffix in (".sch", ".sym"):
+        assert (tmp_path / f"asdm_integrator{suffix}").read_text() == (ROOT / "xschem" / f"asdm_integrator{suffix}").read_text()
+
+
+def test_input_pair_drives_the_opposite_output():
+    found = {device.name: device for device in sizes.devices(sizes.INTEGRATOR, capacitors=False)}
+    assert {(found[f"MP1_{index}"].gate, found[f"MP1_{index}"].drain) for index in range(8)} == {("inp", "vintn")}
+    assert {(found[f"MP2_{index}"].gate, found[f"MP2_{index}"].drain) for index in range(8)} == {("inn", "vintp")}
+
+
+def test_pmos_units_add_up_to_the_tail_and_legs():
+    counts = Counter(device.name.split("_")[0] for device in sizes.devices(sizes.INTEGRATOR, capacitors=False))
+    assert counts["MT"] == 16 and counts["MPD"] == 4 and counts["MPZ"] == 3
+    # at balance the CMFB diode takes the source current less half the two tails
+    sizing = sizes.INTEGRATOR
+    assert sizing.source - sizing.cmfb_tail == sizing.sense
+    assert sizing.tail // 2 == 4 * sizing.fixed * sizing.diode // 4 + 1
+
+
+def test_stacked_load_unit_is_a_chain_to_the_rail():
+    chain = sizes.units("ML", "n", "out", "g", "vss", Size(1.0, 100.0, series=2), 2)
+    assert [(device.name, device.drain, device.source) for device in chain] == [
+        ("ML_0_s0", "out", "ml_0_1"), ("ML_0_s1", "ml_0_1", "vss"),
+        ("ML_1_s0", "out", "ml_1_1"), ("ML_1_s1", "ml_1_1", "vss")]
+
+
+def test_reference_device_has_its_body_on_its_source():
+    reference = [device for device in sizes.devices(sizes.INTEGRATOR, capacitors=False) if device.name == "MREF"]
+    assert [(device.source, device.body, device.gate, device.drain) for device in reference] == [("vref", "vref", "vss", "vss")]
+
+
+def test_cint_is_two_anti_parallel_arrays_of_equal_units():
+    capacitors = [device for device in sizes.devices(sizes.INTEGRATOR) if isinstance(device, Capacitor)]
+    plates = Counter((device.top, device.bottom) for device in capacitors)
+    assert plates[("vintp", "vintn")] == plates[("vintn", "vintp")] == 12
+    assert plates[("vss", "vss")] == 49 - 24
+    assert {(device.width, device.length) for device in capacitors} == {(28.7, 28.7)}
+
+
+def test_load_rows_have_both_sides_centred_on_the_diode():
+    rows = integrator.LOAD_ROWS
+    middle = rows.index("D")
+    for side in "PN":
+        places = [index for index, label in enumerate(rows) if label == side]
+        assert sum(places) / len(places) == pytest.approx(middle)
+
+
+def test_load_rows_that_miss_a_load_fail(monkeypatch):
+    monkeypatch.setattr(integrator, "SIZING", replace(sizes.INTEGRATOR, fixed=6))
+    with pytest.raises(ValueError, match="fixed loads"):
+        integrator.load_rows(None)
+
+
+@needs_magic
+def test_layout_builds_with_every_port_labelled(tmp_path):
+    import klayout.db as db
+    path = integrator.build(str(tmp_path))
+    layout = db.Layout()
+    layout.read(str(path))
+    texts = {shape.text.string for shape in layout.top_cell().shapes(layout.layer(71, 5)).each() if shape.is_text()}
+    assert texts == {name for name, _ in sizes.PORTS}
