@@ -55,20 +55,31 @@ part of the block brings it.
      - blocks sndr on silicon
      - Noise budgeted as current into C_int (34 pA rms). The sndr figure adds
        the integrated noise of a .noise run.
-     - open (integrator, modulator)
+     - noise bench of the integrator and its row integrator_noise, met with
+       25.1 to 25.4 pA on the extracted layout at the three corners. The loads
+       give 16.2 to 16.4 pA of it and the degeneration most of the rest. The
+       sndr figure with the noise added: open (modulator).
    * - R5
      - Load and tail mismatch gives an input offset of 12 to 19% of full
        scale, and a frequency-based estimate then trims h 18% low.
      - blocks h_trimmed_mc, erodes sndr
      - h_loop from alpha and beta, exact for any offset. Sources sized for a
        3 sigma offset of 5% of full scale. Offset row over 40 samples.
-     - open (integrator, calibration)
+     - offset bench of the integrator and its row integrator_offset over 40
+       mismatch samples at tt on the extracted layout, met with 5.04 mV at
+       worst (sigma 2.27 mV). The estimator and the offset row of the
+       modulator: open (calibration).
    * - R6
      - At ss, -40 C and 3.0 V a pmos input device needs 1.4 V of Vsg, which
        leaves nothing for tail and degeneration with the input at 1.2 V.
      - erodes margin
      - Input common mode 0.8 V with one tail, output common mode 1.4 V.
-     - open (integrator at the crossings)
+     - integrator benches at the crossings, outside CI (make
+       characterise-integrator). At ss, 3.0 V, -40 C the tail keeps 0.53 V
+       and the input pair 0.70 V of source-drain voltage, and every row of
+       the integrator holds. At ff, 3.0 V, 125 C the output common mode
+       falls to 1.25 V, under its row, which the study:crossings row of
+       signoff/pending names.
    * - R7
      - With delta below one the weight check fails, no code is chosen and
        h_trimmed is never printed, so the planted fault rests on a missing
@@ -95,7 +106,8 @@ part of the block brings it.
        about 220 um, against 160 um in the floorplan.
      - minor
      - The floorplan holds about 225 x 225 um for C_int.
-     - open (integrator layout)
+     - the C_int array of asdm_integrator, 12 + 12 units of 28.7 um on a 5 x 5
+       grid with its dummy ring, is 232.6 x 222.0 um.
 
 Revision 3 of the plan followed the first sign-off of the comparator, two
 cases from a second reading of the plan and one more review pass, which worked

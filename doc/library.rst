@@ -383,8 +383,8 @@ also passes the guard-ring check.
 The two MIM cells hold two capacitors, ``a`` (a_top, a_bot) and ``b`` (b_top,
 b_bot), in a ring of dummy units on vss. Their W and L are those of one unit.
 Their figures come from the run of ``signoff run signoff/primitives.toml``
-made with the MIM arrays over commit d5993b7, which ended SIGNOFF PASS with
-drc, lvs and pex passing on all sixteen cells. Their wiring capacitance holds
+on commit 9613374, which ended SIGNOFF PASS with drc, lvs and pex passing on
+all sixteen cells. Their wiring capacitance holds
 Magic's overlap capacitance under the top plates (see Extracted capacitance).
 
 .. list-table::
