@@ -30,7 +30,7 @@ the output common mode rises, the pairs take less from that node, its
 voltage rises and the controlled loads sink more. vref is the source of a
 pmos diode in a well of its own, at the current density where its voltage is
 almost the same at the slow corner (ss, 125 C) as at the fast one (ff,
--40 C). A MOS capacitor of 2 pF on each output sets the dominant pole of the
+-40 C). A MOS capacitor of 1.8 pF on each output sets the dominant pole of the
 common-mode loop, which C_int does not load.
 
 One nmos unit at ibias (1 uA) sets every current. An nmos leg feeds the pmos
@@ -95,7 +95,8 @@ length of 20.2 um, so every longer device is a stack of fingers in series.
      - pmos diode 1.7/10 um, body on its source
      - 0.5 uA
    * - output capacitors MKP, MKN
-     - nmos, 8 fingers of 10/8 um
+     - nmos, 8 fingers of 10/8 um, 1.83 pF at 1.4 V (tt, ac run of one
+       device)
      - none
    * - mirror units
      - nmos and pmos 2/8 um
