@@ -1,4 +1,30 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
 import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_with_standin(folder, bench, standin):
+    """Run a bench deck of the primitives with a stand-in subcircuit in place of the cell.
+
+    Returns the exit code and the figures that the deck printed.
+    """
+    title, *body = (ROOT / bench).read_text().splitlines()
+    deck = Path(folder) / "run.sp"
+    deck.write_text("\n".join([title, ".param vdd=3.3", standin, *body]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def primitives_limit(figure):
+    """The max of the row of signoff/primitives.toml that holds figure."""
+    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
+    return next(row["max"] for row in config["spec"] if row["figure"] == figure)
 
 
 @pytest.fixture

@@ -1,10 +1,8 @@
-import re
 import shutil
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import primitives_limit, run_with_standin
 import klayout.db as db
 
 from lavtrimcells.cells import common, primitives
@@ -175,17 +173,7 @@ vdiode ref vss 0.9
 fout out vss vdiode {gain}
 .ends
 """
-    title, *body = (ROOT / "benches/mirror/mirror.sp").read_text().splitlines()
-    deck = folder / "run.sp"
-    deck.write_text("\n".join([title, ".param vdd=3.3", standin, *body]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
-
-
-def mirror_limit():
-    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
-    return next(row["max"] for row in config["spec"] if row["figure"] == "mirror.ratio_error_pct")
+    return run_with_standin(folder, "benches/mirror/mirror.sp", standin)
 
 
 @needs_ngspice
@@ -202,7 +190,7 @@ def test_mirror_bench_prints_magnitude_and_sign(tmp_path, gain, signed):
 def test_mirror_bench_just_past_the_limit(tmp_path, gain):
     code, figures = run_mirror_bench(tmp_path, gain)
     assert code == 0
-    assert 1.0 < figures["ratio_error_pct"] / mirror_limit() < 1.02
+    assert 1.0 < figures["ratio_error_pct"] / primitives_limit("mirror.ratio_error_pct") < 1.02
 
 
 @needs_ngspice

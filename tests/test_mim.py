@@ -1,10 +1,8 @@
-import re
 import shutil
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import primitives_limit, run_with_standin
 import klayout.db as db
 
 from lavtrimcells import schematic
@@ -406,17 +404,7 @@ def run_mim_bench(folder, first, second, cell="prim_mim_pair_large"):
              if value is not None]
     standin = "\n".join([f".subckt {cell} a_top a_bot b_top b_bot vss", *sides,
                          "ra a_bot vss 1g", "rb b_bot vss 1g", ".ends"])
-    title, *body = (ROOT / "benches/mim/mim.sp").read_text().splitlines()
-    deck = folder / "run.sp"
-    deck.write_text("\n".join([title, ".param vdd=3.3", standin, *body]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    return result.returncode, {name: float(value) for name, value in figures.items()}
-
-
-def mim_limit():
-    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
-    return next(row["max"] for row in config["spec"] if row["figure"] == "mim.ratio_error_pct")
+    return run_with_standin(folder, "benches/mim/mim.sp", standin)
 
 
 @needs_ngspice
@@ -441,7 +429,7 @@ def test_mim_bench_prints_each_side_in_pf(tmp_path):
 def test_mim_bench_just_past_the_limit(tmp_path, first, second):
     code, figures = run_mim_bench(tmp_path, first, second)
     assert code == 0
-    assert 1.0 < figures["ratio_error_pct"] / mim_limit() < 1.02
+    assert 1.0 < figures["ratio_error_pct"] / primitives_limit("mim.ratio_error_pct") < 1.02
 
 
 @needs_ngspice

@@ -171,19 +171,10 @@ def margins(loop):
 
 
 def setting(environment):
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not environment.get(name)]
-    if missing:
-        raise BenchError(f"not set: {' '.join(missing)}")
-    folder, header, netlist = (Path(environment[name]) for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no such file: {path}")
     try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {environment['SIGNOFF_VDD']!r} is not a number") from None
-    folder.mkdir(parents=True, exist_ok=True)
+        folder, header, netlist, (vdd,) = ngspice.command_inputs(environment)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     return folder, header, netlist, vdd
 
 

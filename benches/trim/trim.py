@@ -148,20 +148,12 @@ class Budget:
 
 
 def setting(environment):
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_H_TARGET_MV")
-    missing = [name for name in names if not environment.get(name)]
-    if missing:
-        raise BenchError(f"not set: {' '.join(missing)}")
-    folder, header, netlist = (Path(environment[name]) for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no such file: {path}")
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        vdd = float(environment["SIGNOFF_VDD"])
-        target = float(environment["SIGNOFF_H_TARGET_MV"]) * 1e-3
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD and SIGNOFF_H_TARGET_MV must be numbers") from None
+        folder, header, netlist, (vdd, target) = ngspice.command_inputs(
+            environment, ("SIGNOFF_VDD", "SIGNOFF_H_TARGET_MV"))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    target *= 1e-3
     return Setting(folder, header, netlist, vdd, target)
 
 

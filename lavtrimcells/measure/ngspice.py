@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -60,3 +61,27 @@ def read_columns(text, names, source="wrdata output"):
     if not np.all(np.isfinite(table)):
         raise OutputError(f"{source} holds a value that is not finite")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def command_inputs(environment, numbers=("SIGNOFF_VDD",)):
+    """Run folder, header, netlist and the named numbers that signoff gives a command bench.
+
+    The folder is made if missing. A name that is not set, a missing file or a number that
+    does not parse raises ValueError.
+    """
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") + tuple(numbers)
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise ValueError(f"not set: {' '.join(missing)}")
+    folder, header, netlist = (Path(environment[name]) for name in names[:3])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ValueError(f"no such file: {path}")
+    values = []
+    for name in numbers:
+        try:
+            values.append(float(environment[name]))
+        except ValueError:
+            raise ValueError(f"{name} {environment[name]!r} is not a number") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, values
