@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -6,6 +7,23 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def require(tool):
+    """Fail the calling test when tool is not on the path."""
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not installed: this test needs it", pytrace=False)
+
+
+# session scope puts the check ahead of any module fixture that already runs the tool
+@pytest.fixture(scope="session")
+def magic_installed():
+    require("magic")
+
+
+@pytest.fixture(scope="session")
+def ngspice_installed():
+    require("ngspice")
 
 
 def run_with_standin(folder, bench, standin):

@@ -1,5 +1,4 @@
 from dataclasses import replace
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,7 @@ from lavtrimcells.cells import comparator_devices as sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
+needs_magic = pytest.mark.usefixtures("magic_installed")
 
 
 def test_committed_schematic_is_the_generated_one(tmp_path):

@@ -1,4 +1,3 @@
-import shutil
 from collections import Counter
 from dataclasses import replace
 from pathlib import Path
@@ -12,7 +11,7 @@ from lavtrimcells.schematic import Capacitor
 
 ROOT = Path(__file__).resolve().parents[1]
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
+needs_magic = pytest.mark.usefixtures("magic_installed")
 
 
 def test_committed_schematic_is_the_generated_one(tmp_path):

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "integrator"
 CASES = Path(__file__).resolve().parent / "cases" / "integrator"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="the ngspice binary is not installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice_installed")
 
 sys.path.insert(0, str(BENCHES))
 

@@ -1,8 +1,7 @@
-import shutil
 from pathlib import Path
 
 import pytest
-from conftest import primitives_limit, run_with_standin
+from conftest import primitives_limit, require, run_with_standin
 import klayout.db as db
 
 from lavtrimcells.cells import common, primitives
@@ -11,8 +10,8 @@ from lavtrimcells.layout import channel, devices, group, mirror, pair, route, ro
 
 ROOT = Path(__file__).resolve().parents[1]
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="the ngspice binary is not installed")
+needs_magic = pytest.mark.usefixtures("magic_installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice_installed")
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -350,3 +349,10 @@ def test_channel_stub_covers_the_via_from_either_side(terminal_x, channel_cell):
     assert met3.count() == 1
     box = met3.bbox()
     assert box.left * 0.001 <= min(x, terminal_x) + 1e-9 and box.right * 0.001 >= max(x, terminal_x) - 1e-9
+
+
+# missing tool
+
+def test_missing_tool_fails_by_name():
+    with pytest.raises(pytest.fail.Exception, match="^lavtrimcells-no-such-tool is not installed"):
+        require("lavtrimcells-no-such-tool")

@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -11,8 +10,8 @@ from lavtrimcells.layout import channel, mim, route, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="the magic binary is not installed")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="the ngspice binary is not installed")
+needs_magic = pytest.mark.usefixtures("magic_installed")
+needs_ngspice = pytest.mark.usefixtures("ngspice_installed")
 
 C_INT = {"a": ("vintp", "vintn", 12), "b": ("vintn", "vintp", 12)}
 C_INT_SIDE = 28.7

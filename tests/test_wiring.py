@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -71,7 +70,7 @@ def ac_capacitance(text, net, folder):
     return 1 / (2 * 3.141592653589793 * 1e6 * magnitude)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="the ngspice binary is not installed")
+@pytest.mark.usefixtures("ngspice_installed")
 def test_total_agrees_with_an_ac_run(tmp_path):
     text = CASE.read_text()
     for net in ("a", "b"):
