@@ -329,6 +329,33 @@ def test_channel_net_missing_from_a_shared_slot_fails(channel_cell):
 
 
 @needs_magic
+@needs_magic
+def test_internal_net_gets_a_track_that_stays_in_the_row():
+    segments = [(["s", "m", "d", "m"], ["g", "g", "g"])]
+    kept = row.build(common.new_layout(), "r", "pfet", 0.5, 0.5, segments, "s")
+    inner = row.build(common.new_layout(), "q", "pfet", 0.5, 0.5, segments, "s", internal=("m",))
+    assert ("drain", "m") in kept.tracks and ("drain", "m") not in inner.tracks
+    assert ("drain", "m") not in inner.ends and ("drain", "d") in inner.tracks
+    # the track is still drawn, so the row is as tall as with the net brought out
+    assert inner.region == kept.region
+
+
+@needs_magic
+def test_single_finger_pair_row_is_abba_around_one_shared_drain():
+    built = pair.rows(common.new_layout(), "s", "nfet", 1.0, 1.0, 1, {"a": "inp", "b": "inn"}, {"a": "outn", "b": "outp"},
+                      "tail", "vss", style="single", dummies=0)
+    assert len(built) == 1
+    assert pair.single_abba({"a": "inp", "b": "inn"}, {"a": "outn", "b": "outp"}, "tail") == (
+        ["outn", "tail", "outp", "tail", "outn"], ["inp", "inn", "inn", "inp"])
+    assert {net for side, net in built[0][0].tracks if side == "gate"} == {"inp", "inn"}
+
+
+def test_single_finger_pair_holds_one_unit_a_side():
+    with pytest.raises(ValueError, match="one unit"):
+        pair.rows(common.new_layout(), "s", "nfet", 1.0, 1.0, 2, {"a": "inp", "b": "inn"}, {"a": "outn", "b": "outp"},
+                  "tail", "vss", style="single")
+
+
 def test_partial_tracks_end_at_their_last_via():
     segments = [(["s", "d", "s"], ["g", "g"]), (["s", "e", "s"], ["h", "h"])]
     full = row.build(common.new_layout(), "r", "pfet", 0.5, 0.5, segments, "s")

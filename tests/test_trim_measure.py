@@ -540,7 +540,9 @@ def test_crossing_count_is_fixed():
 def test_count_is_printed(capsys):
     bench = load_bench()
     assert bench.main({}, ["--count"]) == 0
-    assert capsys.readouterr().out.startswith(f"{bench.CROSSINGS} crossings at most")
+    out = capsys.readouterr().out
+    assert out.startswith(f"{bench.JUDGED_CROSSINGS} crossings at most")
+    assert f"{bench.CROSSINGS} crossings at most with the whole table" in out
 
 
 def test_unknown_argument_fails(capsys):
@@ -602,8 +604,11 @@ EXPONENT = float(os.environ.get("MODEL_EXPONENT", "0.6667"))
 OFFSET = 10e-6
 
 
+BIT0 = float(os.environ.get("MODEL_BIT0", "0"))
+
+
 def h(code):
-    return 0.3e-3 + 0.11e-3 * code - 0.1e-6 * code ** 2
+    return 0.3e-3 + 0.11e-3 * code - 0.1e-6 * code ** 2 + (BIT0 - 0.11e-3 + 0.1e-6) * (code & 1) * (BIT0 != 0)
 
 
 def simulate(pairs, code, stop):
@@ -685,7 +690,45 @@ def test_bench_on_a_model_comparator(capsys, environment, tmp_path, monkeypatch)
     assert code == 0, err
     bench = load_bench()
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    assert f"note: {bench.PLANNED} crossings of at most {bench.CROSSINGS}" in out
+    assert f"note: judged codes, {bench.JUDGED_PLANNED} crossings of at most {bench.JUDGED_CROSSINGS}" in out
+
+    # nearest code to 5 mV: h(43) = 4.845 mV, h(44) = 4.946 mV, h(45) = 5.048 mV
+    assert figures["code_near5"] == "44"
+    assert float(figures["h_near5_mv"]) == pytest.approx((model_fine(44, True) + model_fine(44, False)) / 2 * 1e3, abs=1e-4)
+    assert float(figures["step_near5_mv"]) == pytest.approx(0.11 - 0.2e-3 * 44, abs=1e-4)
+    measured = set(bench.JUDGED_CODES) | {43, 44, 45}
+    assert {int(name[7:-3]) for name in figures if name.startswith("h_code_") and name[7:-3].isdigit()} == measured
+
+    # the model's weights are 0.11 * 2**k - 1e-4 * 4**k mV, so each ratio is a little under 2
+    weights = [0.11 * 2 ** bit - 1e-4 * 4 ** bit for bit in range(8)]
+    ratios = [weights[bit + 1] / weights[bit] for bit in range(7)]
+    for bit, ratio in enumerate(ratios):
+        assert float(figures[f"weight_ratio_{bit + 1}"]) == pytest.approx(ratio, rel=1e-3)
+    assert float(figures["weight_ratio_least"]) == pytest.approx(min(ratios), rel=1e-3)
+    assert float(figures["weight_ratio_greatest"]) == pytest.approx(max(ratios), rel=1e-3)
+
+    table = read_table(Path(environment["SIGNOFF_DIR"]))
+    assert set(table) == measured and {row["source"] for row in table.values()} == {"fine"}
+
+
+def test_bench_on_a_falling_model_leaves_the_ratios_unprinted(capsys, environment, tmp_path, monkeypatch):
+    # bit 0 of this model takes hysteresis away, so the ratio of bit 1 has no meaning
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    monkeypatch.setenv("MODEL_BIT0", "-0.05e-3")
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    assert "weight_ratio_" not in out
+    assert "note: no bit-weight ratios: bit 0 adds" in out
+
+
+def test_bench_with_the_table_on_a_model_comparator(capsys, environment, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
+    environment["SIGNOFF_TABLE"] = "1"
+    code, out, err = run_bench(capsys, environment)
+    assert code == 0, err
+    bench = load_bench()
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert f"note: whole table, {bench.PLANNED} crossings of at most {bench.CROSSINGS}" in out
 
     # nearest code to 5 mV: h(43) = 4.845 mV, h(44) = 4.946 mV, h(45) = 5.048 mV
     assert figures["code_near5"] == "44"
@@ -712,7 +755,10 @@ def test_bench_on_a_delay_model_needs_no_spare_crossing(capsys, environment, tmp
     monkeypatch.setenv("MODEL_EXPONENT", "1.0")
     code, out, err = run_bench(capsys, environment)
     assert code == 0, err
-    assert f"note: {load_bench().PLANNED} crossings" in out
+    # the shorter lag puts code 45 nearest, so its upper neighbour is crossed for the step
+    bench = load_bench()
+    assert "code_near5 = 45" in out
+    assert f"note: judged codes, {bench.JUDGED_PLANNED + 2 * len(bench.CHAIN)} crossings" in out
 
 
 def test_bench_whose_lag_estimate_falls_short_fails_within_its_budget(capsys, environment, tmp_path, monkeypatch):
@@ -721,6 +767,7 @@ def test_bench_whose_lag_estimate_falls_short_fails_within_its_budget(capsys, en
     monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
     monkeypatch.setenv("MODEL_LAG", "2e-4")
     monkeypatch.setenv("MODEL_EXPONENT", "0.3")
+    environment["SIGNOFF_TABLE"] = "1"
     code, out, err = run_bench(capsys, environment)
     assert code == 1 and out == ""
     assert "would exceed the limit of" in err

@@ -124,7 +124,7 @@ def main(environment=None, arguments=()):
                 raise StudyError("a mismatch sample needs SIGNOFF_CODE")
             used = trim.one_code(setting, trim.whole(environment["SIGNOFF_CODE"]), emit)
         else:
-            used = trim.measure(setting, emit)
+            used = trim.measure(setting, emit, table=True)
             emit("step_near5_mv", near_step(read_h(setting.folder), figures["code_near5"]))
     except (trim.BenchError, MeasureError, StudyError) as error:
         print(f"study: {error}", file=sys.stderr)

@@ -14,16 +14,20 @@ sys.path.insert(0, str(ROOT))
 from lavtrimcells.measure import ngspice  # noqa: E402
 from lavtrimcells.measure.trim import (  # noqa: E402
     MeasureError,
+    bit_weights,
     hysteresis,
     lag_corrected,
     lag_ratio,
     mean_over,
+    mean_step,
     nearest_code,
     ramp_response,
     spline,
     static_lag,
+    superposed,
     trip_point,
     value_at,
+    weight_ratios,
 )
 
 TEMPLATE = Path(__file__).with_name("trim.sp")
@@ -102,6 +106,14 @@ NEAR = 3
 PLANNED = 2 * (len(CHAIN) * len(FINE_CODES) + (len(CHAIN) - 1) * len(MEDIUM_CODES) + len(CHAIN) * NEAR) + 2
 SPARE = 8
 CROSSINGS = PLANNED + SPARE
+
+# Without the whole table the bench crosses only the codes that its rows judge: code 0, each
+# bit alone, the top code and the near codes, which the bit weights place. A window of near codes
+# that does not bracket the target moves by NEAR codes toward it, at most SHIFTS times.
+JUDGED_CODES = (0,) + tuple(2 ** bit for bit in range(BITS)) + (CODES[-1],)
+SHIFTS = 2
+JUDGED_PLANNED = 2 * len(CHAIN) * (len(JUDGED_CODES) + NEAR) + 2
+JUDGED_CROSSINGS = JUDGED_PLANNED + 2 * len(CHAIN) * NEAR * SHIFTS + SPARE
 
 
 @dataclass
@@ -444,36 +456,102 @@ def write_table(setting, table, rows, sources):
             writer.writerow([code, f"{upper * 1e3:.5f}", f"{lower * 1e3:.5f}", f"{h * 1e3:.5f}", f"{asymmetry * 1e3:.5f}", sources[code]])
 
 
-def measure(setting, emit, budget=None):
-    budget = Budget() if budget is None else budget
-    table, sources, trips = trip_table(setting, budget)
+def fine_crossed(trips):
+    """{code: (upper, lower)} of every code whose two trips reached the fine pass."""
+    found = {}
+    for (code, rising), trip in trips.items():
+        if rising and "fine" in trip.crossings and "fine" in trips.get((code, False), Trip(code, False)).crossings:
+            found[code] = (trip.crossings["fine"], -trips[(code, False)].crossings["fine"])
+    return found
 
-    # the near codes come from the table, and are then crossed down to the fine pass
-    h = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in table.items()}
-    near = near_codes(nearest_code(list(CODES), [h[code] for code in CODES], setting.target))
-    close = {(code, rising): Trip(code, rising) for code in near for rising in (True, False)}
-    run_chain(setting, close, "near", budget)
-    for code in near:
-        table[code] = (close[(code, True)].crossings["fine"], -close[(code, False)].crossings["fine"])
+
+def cross_codes(setting, trips, codes, label, budget):
+    """Cross both trips of each code not yet crossed down to the fine pass."""
+    new = {(code, rising): Trip(code, rising) for code in codes if code not in fine_crossed(trips) for rising in (True, False)}
+    if new:
+        run_chain(setting, new, label, budget)
+        trips.update(new)
+
+
+def bracket(h, target):
+    """The lower of two neighbouring codes whose h lie either side of target, or None."""
+    for code in sorted(h):
+        if code + 1 in h and min(h[code], h[code + 1]) <= target <= max(h[code], h[code + 1]):
+            return code
+    return None
+
+
+def near_window(setting, trips, guess, budget):
+    """Cross near codes from the guess until two neighbouring codes bracket the target; returns the near codes."""
+    window = near_codes(guess)
+    for shift in range(SHIFTS + 1):
+        cross_codes(setting, trips, window, f"near{shift}", budget)
+        h = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in fine_crossed(trips).items()}
+        low = bracket(h, setting.target)
+        if low is not None:
+            chosen = low if abs(h[low] - setting.target) <= abs(h[low + 1] - setting.target) else low + 1
+            window = near_codes(chosen)
+            cross_codes(setting, trips, window, f"near{shift}_fill", budget)
+            return window
+        if max(h[code] for code in window) < setting.target and window[-1] < CODES[-1]:
+            window = near_codes(min(window[-1] + NEAR // 2 + 1 + NEAR // 2, CODES[-1]))
+        elif min(h[code] for code in window) > setting.target and window[0] > CODES[0]:
+            window = near_codes(max(window[0] - NEAR // 2 - 1 - NEAR // 2, CODES[0]))
+        else:
+            raise BenchError(f"h_target_mv {setting.target * 1e3:g} lies outside h of codes {CODES[0]} to {CODES[-1]}")
+    raise BenchError(f"no two neighbouring codes bracket h_target_mv after {SHIFTS + 1} windows of near codes")
+
+
+def measure(setting, emit, budget=None, table=False):
+    """The trim bench at a corner: the codes that the rows judge, or with table the whole table."""
+    budget = Budget(CROSSINGS if table else JUDGED_CROSSINGS) if budget is None else budget
+    if table:
+        found, sources, trips = trip_table(setting, budget)
+        guess = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in found.items()}
+    else:
+        trips = {}
+        cross_codes(setting, trips, JUDGED_CODES, "judged", budget)
+        measured = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in fine_crossed(trips).items()}
+        guess = superposed(measured, BITS, CODES)
+        guess.update(measured)
+        found, sources = {}, {}
+    near = near_window(setting, trips, nearest_code(list(CODES), [guess[code] for code in CODES], setting.target), budget)
+    measured = {code: hysteresis(upper, lower, TOLERANCE)[0] for code, (upper, lower) in fine_crossed(trips).items()}
+    chosen = nearest_code(near, [measured[code] for code in near], setting.target)
+    # where h is not monotonic the step around the chosen code may need a code outside the window
+    cross_codes(setting, trips, near_codes(chosen), "near_step", budget)
+    for code, trip_points in fine_crossed(trips).items():
+        found[code] = trip_points
         sources[code] = "fine"
 
-    rows = {code: hysteresis(upper, lower, TOLERANCE) for code, (upper, lower) in table.items()}
-    write_table(setting, table, rows, sources)
-    h = {code: rows[code][0] for code in CODES}
+    rows = {code: hysteresis(upper, lower, TOLERANCE) for code, (upper, lower) in found.items()}
+    write_table(setting, found, rows, sources)
+    h = {code: rows[code][0] for code in found}
 
     emit("h_code_min_mv", h[0] * 1e3)
     emit("h_code_max_mv", h[CODES[-1]] * 1e3)
     emit("h_step1_mv", (h[1] - h[0]) * 1e3)
-    for code in CODES:
+    for code in sorted(h):
         emit(f"h_code_{code}_mv", h[code] * 1e3)
 
-    chosen = nearest_code(near, [h[code] for code in near], setting.target)
+    # a bit that adds nothing leaves the ratios unprinted, which fails their rows
+    try:
+        ratios = weight_ratios(bit_weights(h, BITS))
+    except MeasureError as error:
+        print(f"note: no bit-weight ratios: {error}")
+    else:
+        for bit, ratio in enumerate(ratios):
+            emit(f"weight_ratio_{bit + 1}", ratio)
+        emit("weight_ratio_least", min(ratios))
+        emit("weight_ratio_greatest", max(ratios))
+
     emit("code_near5", chosen)
     emit("h_near5_mv", h[chosen] * 1e3)
+    emit("step_near5_mv", mean_step(h, near_codes(chosen)) * 1e3)
     emit("asymmetry_mv", rows[chosen][1] * 1e3)
 
-    upper, lower = table[chosen]
-    response, current, repeated = ramp_and_current(setting, chosen, upper, lower, [close[(chosen, True)], close[(chosen, False)]], budget)
+    upper, lower = found[chosen]
+    response, current, repeated = ramp_and_current(setting, chosen, upper, lower, [trips[(chosen, True)], trips[(chosen, False)]], budget)
     check_repeat(chosen, repeated, upper, lower)
     emit("overshoot_mv", response["overshoot"] * 1e3)
     emit("delay_ns", response["delay"] * 1e9)
@@ -540,7 +618,9 @@ def main(environment=None, arguments=()):
 
     environment = os.environ if environment is None else environment
     if list(arguments) == ["--count"]:
-        print(f"{CROSSINGS} crossings at most for each corner: {PLANNED} planned, {SPARE} spare")
+        print(f"{JUDGED_CROSSINGS} crossings at most for each corner: {JUDGED_PLANNED} planned, "
+              f"{2 * len(CHAIN) * NEAR * SHIFTS} for moved near codes, {SPARE} spare")
+        print(f"{CROSSINGS} crossings at most with the whole table: {PLANNED} planned, {SPARE} spare")
         return 0
     if arguments:
         print(f"trim: unknown arguments {' '.join(arguments)}; the only one is --count", file=sys.stderr)
@@ -553,7 +633,7 @@ def main(environment=None, arguments=()):
     if seed:
         try:
             if table_asked(environment.get("SIGNOFF_TABLE", "")):
-                used = measure(setting(environment), emit)
+                used = measure(setting(environment), emit, table=True)
                 print(f"note: mismatch sample {seed}: whole table, {used} crossings of at most {CROSSINGS}")
             elif environment.get("SIGNOFF_CODE"):
                 used = one_code(setting(environment), whole(environment["SIGNOFF_CODE"]), emit)
@@ -567,11 +647,13 @@ def main(environment=None, arguments=()):
         return 0
 
     try:
-        used = measure(setting(environment), emit)
+        table = table_asked(environment.get("SIGNOFF_TABLE", ""))
+        used = measure(setting(environment), emit, table=table)
     except (BenchError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"note: {used} crossings of at most {CROSSINGS}")
+    limit = CROSSINGS if table else JUDGED_CROSSINGS
+    print(f"note: {'whole table' if table else 'judged codes'}, {used} crossings of at most {limit}")
     return 0
 
 

@@ -40,18 +40,21 @@ def count(pattern, label):
 
 
 def bias(layout):
-    """The ibias diode and the two tails, in units of two 1/2 um fingers at 0.5 uA each."""
-    names = {"a": ("ibias", "ibias"), "b": ("tail", "ibias"), "c": ("pretail", "ibias")}
-    patterns = (["b"] * 5 + ["a"] + ["b"] * 5, ["b"] * 4 + ["c"] * 4 + ["b"] * 4, ["b"] * 10)
-    if sum(count(pattern, "b") for pattern in patterns) != SIZING.tail or \
-            sum(count(pattern, "c") for pattern in patterns) != SIZING.preamp.tail:
-        raise ValueError("the tail units do not hold the tail currents of the sizing")
+    """The ibias diode, the stage's tail and the preamplifier's tail, each in a row of its own finger size.
+
+    The rows have no end dummies: the legs differ in finger width, and the width effect on the
+    mirror ratio (about 10% at tt) outweighs what dummies would hold.
+    """
+    tail, pre = SIZING, SIZING.preamp
+    if tail.tail_fingers % 2 or pre.tail_fingers != 1:
+        raise ValueError("the bias rows hold the stage's tail in units of two fingers and the preamplifier's tail as one")
     block = group.new(layout, f"{CELL}_bias", "nfet", "vss")
     rows = []
-    for index, pattern in enumerate(patterns):
-        stripes, gates = units(pattern, names, "vss")
-        segments = row.with_dummies(stripes, gates, "vss", "vss")
-        rows.append((row.build(layout, f"{CELL}_bias_row{index}", "nfet", 1.0, 2.0, segments, "vss"), "vss"))
+    for label, w, segments in (
+            ("diode", 1.0, [units(["a"], {"a": ("ibias", "ibias")}, "vss")]),
+            ("pretail", 2.0 * pre.tail, [(["vss", "pretail"], ["ibias"])]),
+            ("tail", 2.0 * tail.tail / tail.tail_fingers, [units(["b"] * (tail.tail_fingers // 2), {"b": ("tail", "ibias")}, "vss")])):
+        rows.append((row.build(layout, f"{CELL}_bias_{label}", "nfet", w, 2.0, segments, "vss"), "vss"))
     block.stack(rows)
     return block.finish()
 
@@ -66,13 +69,17 @@ CHAIN = [("buffer", "sense"), ("outn", "buffer"), ("outpb", "buffer"), ("outp", 
 
 
 def stage_row(layout, name, kind):
-    """M7 and M8 (nfet) or M5 and M6 (pfet), one unit each between end dummies."""
-    rail, w, length, names = {
-        "nfet": ("vss", 0.5, 2.0, {"a": ("mirror", "mirror"), "b": ("sense", "mirror")}),
-        "pfet": ("vdd", 1.0, 0.5, {"a": ("mirror", "loadp"), "b": ("sense", "loadn")}),
+    """M7 and M8 (nfet) or M5 and M6 (pfet), one finger each around a shared source.
+
+    Their mismatch is divided by the gain of both stages ahead of them, so the row has no dummies.
+    """
+    if SIZING.stage_fingers != 1:
+        raise ValueError("the stage rows hold one finger a device")
+    rail, w, length, gates = {
+        "nfet": ("vss", 1.0, 2.0, ["mirror", "mirror"]),
+        "pfet": ("vdd", 2.0, 0.5, ["loadp", "loadn"]),
     }[kind]
-    stripes, gates = units(["a", "b"], names, rail)
-    return row.build(layout, name, kind, w, length, row.with_dummies(stripes, gates, rail, rail), rail), rail
+    return row.build(layout, name, kind, w, length, [(["mirror", rail, "sense"], gates)], rail), rail
 
 
 def logic(layout, kind):
@@ -90,16 +97,22 @@ def logic(layout, kind):
 
 
 def amplifiers(layout):
-    """Preamplifier pair and loads below the input pair of the cross-coupled stage, in one ring."""
+    """Preamplifier pair and loads below the input pair of the cross-coupled stage, in one ring.
+
+    The rows have no end dummies. The pairs' offset only moves the middle of the hysteresis window,
+    which neither h nor the loop's duty cycle sees, and every device is paid in each transient.
+    """
     pre = SIZING.preamp
     name = f"{CELL}_pairs"
     block = group.new(layout, name, "nfet", "vss")
-    rows = pair.preamp_rows(layout, f"{name}_pre", pre.pair.width / pre.pair.fingers, pre.pair.length, pre.pair.fingers // 2,
+    if pre.pair.fingers != 2 or SIZING.pair.fingers != 2:
+        raise ValueError("the pairs are drawn as single-finger ABBA rows of two fingers a side")
+    rows = pair.preamp_rows(layout, f"{name}_pre", pre.pair.width / 2, pre.pair.length, 1,
                             pre.load.width, pre.load.length, {"a": "inp", "b": "inn"}, {"a": "pren", "b": "prep"},
-                            "pretail", "vdd", "vss", pitch=SPREAD)
-    rows += pair.rows(layout, f"{name}_latch", "nfet", SIZING.pair.width / SIZING.pair.fingers, SIZING.pair.length,
-                      SIZING.pair.fingers // 2, {"a": "prep", "b": "pren"}, {"a": "loadp", "b": "loadn"}, "tail", "vss",
-                      pitch=SPREAD)
+                            "pretail", "vdd", "vss", dummies=0, pitch=SPREAD, style="single")
+    rows += pair.rows(layout, f"{name}_latch", "nfet", SIZING.pair.width / 2, SIZING.pair.length,
+                      1, {"a": "prep", "b": "pren"}, {"a": "loadp", "b": "loadn"}, "tail", "vss",
+                      style="single", dummies=0, pitch=SPREAD)
     block.stack(rows)
     return block.finish()
 
@@ -114,39 +127,53 @@ def interleave(first, first_count, second, second_count):
     return labels
 
 
-def side(layout, side_name, node, opposite):
-    """The load row and the trim rows of one side, each row on this side's load node only.
+def ladder_segment(group, node, gate, middle):
+    """The fingers of a trim ladder as one diffusion, from vdd on the left to the load node.
 
-    Bit k >= 2 is 2**(k-2) units of two unit fingers; bit 1 is one finger and bit 0 two in series.
-    An odd cc finger stands alone at the end of the load row. Only the load row carries both load
-    nodes, so only it takes the wide track pitch.
+    A level of one finger leaves its stripes unwired; the (2, 1) ladder puts its single finger
+    between vdd and the middle node, then its two parallel fingers around the load node, so the
+    middle node has two stripes and a track of its own.
     """
-    unit = SIZING.trim[1]
+    if all(count == 1 for count in group.levels):
+        return ["vdd"] + [None] * (len(group.levels) - 1) + [node], [gate] * len(group.levels)
+    if group.levels == (2, 1):
+        return ["vdd", middle, node, middle], [gate] * 3
+    raise ValueError(f"no drawing for a ladder of levels {group.levels}")
+
+
+def side(layout, side_name, node, opposite):
+    """The dc, cc and trim fingers of one side in one row, every stripe but vdd on this side's load node.
+
+    The ladders of bits 0 to 2 and the single finger of bit 3 sit at the left end, where their gate
+    tracks end; then the units of two fingers of bits 4 to 7 and of dc and cc between end dummies,
+    and the odd cc finger alone at the right end.
+    """
     diode, cross = SIZING.diode, SIZING.cross
-    if (diode.width / diode.fingers, diode.length) != (cross.width / cross.fingers, cross.length):
-        raise ValueError("the load row holds dc and cc fingers of one size")
-    if SIZING.trim[0].series != 2 or any(size.fingers != 2 ** (bit - 1) for bit, size in enumerate(SIZING.trim) if bit):
-        raise ValueError("the trim rows hold a stack of two for bit 0 and 2**(k-1) unit fingers for bit k")
+    finger = (round(diode.width / diode.fingers, 6), diode.length)
+    groups = SIZING.trim
+    if (round(cross.width / cross.fingers, 6), cross.length) != finger or any((group.width, group.length) != finger for group in groups):
+        raise ValueError("the load row holds dc, cc and trim fingers of one size")
+    if [len(group.levels) > 1 or group.levels == (1,) for group in groups] != [True] * 4 + [False] * (BITS - 4) or \
+            any(group.levels[0] % 2 for group in groups[4:]):
+        raise ValueError("the load row holds ladders for bits 0 to 2, one finger for bit 3 and units of two fingers above")
     names = {"d": (node, node), "c": (node, opposite)}
     for bit in range(BITS):
         names[str(bit)] = (node, f"gate{side_name}{bit}")
-    load_pattern = interleave("d", diode.fingers // 2, "c", cross.fingers // 2)
-    msb = [str(BITS - 1)] * (2 ** (BITS - 3))
-    # the low bits, set near the nominal code, sit at the left end, where their gate tracks end
-    lsb = [str(bit) for bit in range(2, BITS - 1) for _ in range(2 ** (bit - 2))]
-    lows = [(["vdd", None, node], [f"gate{side_name}0"] * 2), (["vdd", node], [f"gate{side_name}1"])]
+    middles = []
+    lows = []
+    for bit, group in enumerate(groups[:4]):
+        middle = f"stack{side_name}{bit}_1"
+        if group.levels == (2, 1):
+            middles.append(middle)
+        lows.append(ladder_segment(group, node, f"gate{side_name}{bit}", middle))
+    pattern = [str(bit) for bit in range(4, BITS) for _ in range(groups[bit].levels[0] // 2)]
+    pattern += interleave("d", diode.fingers // 2, "c", cross.fingers // 2)
+    stripes, gates = units(pattern, names, "vdd")
     lone = [(["vdd", node], [opposite])] * (cross.fingers % 2)
-
-    rows = []
-    for label, pattern, w, length, before, after, pitch in (
-            ("load", load_pattern, diode.width / diode.fingers, diode.length, [], lone, SPREAD),
-            ("lsb", lsb, unit.width, unit.length, lows, [], row.TRACK_PITCH),
-            ("msb", msb, unit.width, unit.length, [], [], row.TRACK_PITCH)):
-        stripes, gates = units(pattern, names, "vdd")
-        segments = before + row.with_dummies(stripes, gates, "vdd", "vdd") + after
-        rows.append((row.build(layout, f"{CELL}_{side_name}_{label}", "pfet", w, length, segments, "vdd",
-                               pitch=pitch, local=(node,), partial=True), "vdd"))
-    return rows
+    segments = lows + row.with_dummies(stripes, gates, "vdd", "vdd") + lone
+    built = row.build(layout, f"{CELL}_{side_name}_loads", "pfet", finger[0], finger[1], segments, "vdd",
+                      pitch=SPREAD, local=(node,), partial=True, internal=tuple(middles))
+    return [(built, "vdd")]
 
 
 def loads(layout, side_name, node, opposite):

@@ -20,20 +20,40 @@ class Size:
 
 
 @dataclass(frozen=True)
+class Ladder:
+    """A trim group of equal fingers in levels from the load node to vdd; levels[i] fingers sit in parallel at level i."""
+
+    width: float
+    length: float
+    levels: tuple
+
+    def __post_init__(self):
+        if not self.levels or any(count < 1 for count in self.levels):
+            raise ValueError(f"a ladder needs one finger or more at every level, not {self.levels}")
+
+    @property
+    def fingers(self):
+        return sum(self.levels)
+
+
+@dataclass(frozen=True)
 class Preamp:
-    tail: int
+    tail: float
     pair: Size
     load: Size
+    tail_fingers: int = None
 
 
 @dataclass(frozen=True)
 class Sizing:
-    tail: int
+    tail: float
     pair: Size
     diode: Size
     cross: Size
     trim: tuple
     preamp: Preamp = None
+    tail_fingers: int = None
+    stage_fingers: int = 2
 
     @property
     def bits(self):
@@ -45,9 +65,12 @@ def ports(bits):
             (f"trim[{bits - 1}:0]", "in"), ("outp", "out"), ("outn", "out")]
 
 
-def mirror_leg(name, drain, current):
-    """An nmos leg of the ibias mirror: MB is two 1/2 um fingers at 1 uA, so each finger of a leg carries 0.5 uA."""
-    return Device(name, "n", drain, "ibias", "vss", "vss", 2.0 * current, 2.0, 2 * current)
+def mirror_leg(name, drain, current, fingers=None):
+    """An nmos leg of the ibias mirror: MB is two 1/2 um fingers at 1 uA, so a leg is 2 um of width a uA.
+
+    With fingers given, the width is split over that many wider fingers.
+    """
+    return Device(name, "n", drain, "ibias", "vss", "vss", 2.0 * current, 2.0, fingers or 2 * current)
 
 
 def sized(name, kind, drain, gate, source, body, size):
@@ -65,6 +88,20 @@ def stack(name, node, gate, size, middle):
             for index in range(size.series)]
 
 
+def ladder(name, node, gate, group, middle):
+    """The fingers of a ladder, named by level and place; the node between levels i and i + 1 is middle_(i + 1)."""
+    nodes = [node] + [f"{middle}_{index}" for index in range(1, len(group.levels))] + ["vdd"]
+    devices = []
+    for level, count in enumerate(group.levels):
+        for place in range(count):
+            suffix = f"_s{level}" if count == 1 else f"_s{level}_{place}"
+            if len(group.levels) == 1:
+                suffix = "" if count == 1 else f"_{place}"
+            devices.append(Device(f"{name}{suffix}", "p", nodes[level], gate, nodes[level + 1], "vdd", group.width,
+                                  group.length, shared=len(group.levels) > 1 or count > 1))
+    return devices
+
+
 def trim_group(bit, size):
     """Bit k adds the fingers of its group to the cross-coupled load of each side.
 
@@ -75,7 +112,10 @@ def trim_group(bit, size):
     devices = []
     for side, node, opposite in (("P", "loadp", "loadn"), ("N", "loadn", "loadp")):
         gate = f"gate{side.lower()}{bit}"
-        devices += stack(f"MF{side}{bit}", node, gate, size, f"stack{side.lower()}{bit}")
+        if isinstance(size, Ladder):
+            devices += ladder(f"MF{side}{bit}", node, gate, size, f"stack{side.lower()}{bit}")
+        else:
+            devices += stack(f"MF{side}{bit}", node, gate, size, f"stack{side.lower()}{bit}")
         devices += [
             Device(f"MS{side}{bit}", "p", gate, inverse, opposite, "vdd", 0.5, 0.5),
             Device(f"MR{side}{bit}", "p", gate, pin, "vdd", "vdd", 0.5, 0.5),
@@ -85,12 +125,12 @@ def trim_group(bit, size):
     return devices
 
 
-def output_stage():
+def output_stage(fingers=2):
     return [
-        Device("M5", "p", "mirror", "loadp", "vdd", "vdd", 2.0, 0.5, 2),
-        Device("M6", "p", "sense", "loadn", "vdd", "vdd", 2.0, 0.5, 2),
-        Device("M7", "n", "mirror", "mirror", "vss", "vss", 1.0, 2.0, 2),
-        Device("M8", "n", "sense", "mirror", "vss", "vss", 1.0, 2.0, 2),
+        Device("M5", "p", "mirror", "loadp", "vdd", "vdd", 2.0, 0.5, fingers),
+        Device("M6", "p", "sense", "loadn", "vdd", "vdd", 2.0, 0.5, fingers),
+        Device("M7", "n", "mirror", "mirror", "vss", "vss", 1.0, 2.0, fingers),
+        Device("M8", "n", "sense", "mirror", "vss", "vss", 1.0, 2.0, fingers),
         Device("MPA", "p", "buffer", "sense", "vdd", "vdd", 1.0, 0.5),
         Device("MNA", "n", "buffer", "sense", "vss", "vss", 0.5, 0.5),
         Device("MPB", "p", "outn", "buffer", "vdd", "vdd", 1.0, 0.5),
@@ -104,7 +144,7 @@ def output_stage():
 
 def devices(sizing):
     """The comparator: optional preamplifier, cross-coupled stage with its trim groups, output stage."""
-    found = [Device("MB", "n", "ibias", "ibias", "vss", "vss", 2.0, 2.0, 2), mirror_leg("MT", "tail", sizing.tail)]
+    found = [Device("MB", "n", "ibias", "ibias", "vss", "vss", 2.0, 2.0, 2), mirror_leg("MT", "tail", sizing.tail, sizing.tail_fingers)]
     if sizing.preamp is None:
         positive, negative = "inp", "inn"
     else:
@@ -112,7 +152,7 @@ def devices(sizing):
         positive, negative = "prep", "pren"
         pre = sizing.preamp
         found += [
-            mirror_leg("MTA", "pretail", pre.tail),
+            mirror_leg("MTA", "pretail", pre.tail, pre.tail_fingers),
             sized("MA1", "n", "pren", "inp", "pretail", "vss", pre.pair),
             sized("MA2", "n", "prep", "inn", "pretail", "vss", pre.pair),
             sized("MAL1", "n", "vdd", "vdd", "pren", "vss", pre.load),
@@ -128,7 +168,7 @@ def devices(sizing):
     ]
     for bit, size in enumerate(sizing.trim):
         found += trim_group(bit, size)
-    return [finger for device in found + output_stage() for finger in split(device)]
+    return [finger for device in found + output_stage(sizing.stage_fingers) for finger in split(device)]
 
 
 def split(device):
@@ -149,16 +189,29 @@ def units(width, length, bits):
     return tuple(Size(round(width * 2 ** bit, 4), length, 2 ** bit) for bit in range(bits))
 
 
-# Below one unit the trim has a group of two unit fingers in series. Its weight is below half a
-# unit, because of the stack's body effect, which the bit-weight check allows.
-UNIT = Size(0.45, 0.5)
+def ladders(width, length, top):
+    """Trim groups of one finger size: bits 0 to 2 as ladders of a fifth, a third and about half a
+    finger's current, then 1, 2, 4 and 8 fingers, and top fingers for bit 7."""
+    levels = ((1,) * 5, (1,) * 3, (2, 1), (1,), (2,), (4,), (8,), (top,))
+    return tuple(Ladder(width, length, level) for level in levels)
+
+
+# Every finger of the loads and the trim has one size, because the kit's models give a finger of
+# 1.6 um only 0.30 to 0.60 of the current per um of a 0.5 um finger at the loads' current density,
+# and that share moves with the corner; bits of different finger width would not keep their weight
+# ratios. The ladders stand in for fractions of a finger, and bit 7 holds 20 fingers, not 16,
+# because h bends over at the top codes. The wide tail fingers carry about 10% more current per um
+# than MB's at tt, so the tail is drawn at 24.5 and 3.5 uA of MB's density.
+FINGER = Size(1.6, 0.5)
 COMPARATOR = Sizing(
-    tail=28,
-    pair=Size(5.0, 0.5, 4),
-    diode=Size(10.0, 0.5, 20),
-    cross=Size(11.5, 0.5, 23),
-    trim=(Size(UNIT.width, UNIT.length, 1, series=2),) + units(UNIT.width, UNIT.length, 7),
-    preamp=Preamp(tail=4, pair=Size(8.0, 1.0, 4), load=Size(0.5, 3.5, 1)),
+    tail=24.5,
+    tail_fingers=4,
+    pair=Size(5.0, 0.5, 2),
+    diode=Size(6 * FINGER.width, FINGER.length, 6),
+    cross=Size(7 * FINGER.width, FINGER.length, 7),
+    trim=ladders(FINGER.width, FINGER.length, 20),
+    preamp=Preamp(tail=3.5, pair=Size(8.0, 1.0, 2), load=Size(0.5, 3.5, 1), tail_fingers=1),
+    stage_fingers=1,
 )
 CELL = "asdm_comparator"
 

@@ -8,14 +8,27 @@ def _segments(pattern, gates, drains, source, rail, dummies):
     return row.with_dummies(stripe_nets, gate_nets, rail, source, dummies)
 
 
+def single_abba(gates, drains, source):
+    """One finger a side each way, a b b a: the b drain is shared, the a drain sits at both ends."""
+    stripe_nets = [drains["a"], source, drains["b"], source, drains["a"]]
+    return stripe_nets, [gates["a"], gates["b"], gates["b"], gates["a"]]
+
+
 def rows(layout, name, kind, w, l, units, gates, drains, source, rail, style="abba", dummies=1, pitch=row.TRACK_PITCH):
     """The rows of a matched pair of two-finger units, as (row, source) for a group's stack.
 
     gates and drains map 'a' and 'b' to nets. abba puts 2*units units in one
     row as a b b a ...; cross puts two rows, a b / b a, each holding units of
     each side. A pitch wider than the default lowers the coupling between the
-    two sides' tracks.
+    two sides' tracks. single puts one finger a side each way in one row,
+    a b b a, for a pair of two fingers a side.
     """
+    if style == "single":
+        if units != 1:
+            raise ValueError("a single-finger ABBA row holds one unit of two fingers a side")
+        stripe_nets, gate_nets = single_abba(gates, drains, source)
+        segments = row.with_dummies(stripe_nets, gate_nets, rail, source, dummies)
+        return [(row.build(layout, f"{name}_row", kind, w, l, segments, source, pitch), source)]
     if style == "abba":
         if units % 2:
             raise ValueError("an ABBA row needs an even number of units per side")
@@ -48,9 +61,9 @@ def load_row(layout, name, w, l, drains, supply, rail, dummies=1, pitch=row.TRAC
 
 
 def preamp_rows(layout, name, w, l, units, load_w, load_l, gates, drains, source, supply, rail, dummies=1,
-                pitch=row.TRACK_PITCH):
+                pitch=row.TRACK_PITCH, style="abba"):
     """An nmos ABBA pair and its diode loads, as rows for a group's stack."""
-    return (rows(layout, name, "nfet", w, l, units, gates, drains, source, rail, "abba", dummies, pitch)
+    return (rows(layout, name, "nfet", w, l, units, gates, drains, source, rail, style, dummies, pitch)
             + [load_row(layout, name, load_w, load_l, drains, supply, rail, dummies, pitch)])
 
 

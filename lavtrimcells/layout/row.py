@@ -41,7 +41,7 @@ SEGMENT_GAP = 0.5
 TRACK_END = 0.3
 
 
-def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, local=(), partial=False):
+def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, local=(), partial=False, internal=()):
     """Draw the row as a new cell from segments of (stripe nets, gate nets), left to right.
 
     Each segment is one device in its own diffusion. A stripe net of None is
@@ -53,7 +53,9 @@ def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, loc
     track, which keeps a diode's gate wiring to the finger itself. With partial,
     a track ends at its net's last via rather than at the row's end, so that
     the nets of a few fingers at the left end keep short tracks. Row.ends maps
-    each track to its right end.
+    each track to its right end. A net in internal joins its stripes on a
+    track of its own that stays inside the row and is left out of Row.tracks,
+    as the middle node of a trim ladder.
     """
     cell = layout.create_cell(name)
     placed = []
@@ -148,6 +150,9 @@ def build(layout, name, kind, w, l, segments, source_net, pitch=TRACK_PITCH, loc
         route.hwire(cell, "met3", left, ends[key], y, TRACK_WIDTH)
 
     lowest = min((y for (side, net), y in tracks.items() if side == "drain"), default=bar_bottom)
+    for net in internal:
+        tracks.pop(("drain", net), None)
+        ends.pop(("drain", net), None)
     highest = max((y for (side, net), y in tracks.items() if side == "gate"), default=pad_top)
     region = (left, min(lowest - TRACK_WIDTH / 2, _um(first.bbox.bottom)),
               right, max(highest + TRACK_WIDTH / 2, _um(first.bbox.top)))

@@ -232,3 +232,43 @@ def nearest_code(codes, values, target):
     target = number("target", target)
     distances = np.abs(values - target)
     return min(zip(distances, codes))[1]
+
+
+def bit_weights(h, bits):
+    """The rise of h over code 0 with each bit set alone, bit 0 first; h maps a code to its hysteresis."""
+    missing = [code for code in [0] + [2 ** bit for bit in range(bits)] if code not in h]
+    if missing:
+        raise MeasureError(f"h is missing at code {' '.join(map(str, missing))}")
+    base = number("h at code 0", h[0])
+    return [number(f"h at code {2 ** bit}", h[2 ** bit]) - base for bit in range(bits)]
+
+
+def weight_ratios(weights):
+    """Each bit's weight over the weight of the bit below; a weight that is not positive has no ratio."""
+    weights = trace("bit weights", weights, least=2)
+    for bit, weight in enumerate(weights[:-1]):
+        if weight <= 0:
+            raise MeasureError(f"bit {bit} adds {weight:.6g} to h, so the bit above has no weight ratio")
+    return [float(weights[bit + 1] / weights[bit]) for bit in range(weights.size - 1)]
+
+
+def mean_step(h, codes):
+    """Mean step of h from the first to the last of consecutive codes, as the near codes of a target."""
+    codes = sorted(int(code) for code in codes)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise MeasureError(f"codes {codes} are not two or more consecutive codes")
+    missing = [code for code in codes if code not in h]
+    if missing:
+        raise MeasureError(f"h is missing at code {' '.join(map(str, missing))}")
+    return (number(f"h at code {codes[-1]}", h[codes[-1]]) - number(f"h at code {codes[0]}", h[codes[0]])) / (codes[-1] - codes[0])
+
+
+def superposed(h, bits, codes):
+    """h at codes from code 0 and the bit weights, as if each set bit added its own weight.
+
+    The curvature of h over the code makes this a little high between the powers of two; it only
+    places the codes that are then crossed.
+    """
+    weights = bit_weights(h, bits)
+    base = number("h at code 0", h[0])
+    return {code: base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in codes}
