@@ -57,16 +57,17 @@ study: study-netlists
 	-signoff sim $(STUDY) first preamp --schematic --samples 0 --corner tt --at temp=-40,125 --out build/study/held_temperature
 	-signoff sim $(STUDY) preamp_gain --schematic --samples 0 --out build/study/gain
 
-# the comparator over mismatch on its extracted layout, outside CI: h at code 0, at the nominal code
-# nearest 5 mV of each corner and at the top code over 40 samples, the whole trim bench over 10
-# samples at tt, the review draw of the study and the crossing corners, after make build; a missed
-# figure is a result and does not stop the rest
+# the comparator on its extracted layout, outside CI: the whole trim table at the three corners for
+# the datasheet, h at code 0, at the nominal code nearest 5 mV of each corner and at the top code over
+# 40 samples, the whole trim bench over 10 samples at tt, the review draw of the study and the
+# crossing corners, after make build; a missed figure is a result and does not stop the rest
 CHARACTERISE = benches/trim/characterise.toml
-NEAR_TT ?= 16
-NEAR_SLOW ?= 13
-NEAR_FAST ?= 21
+NEAR_TT ?= 19
+NEAR_SLOW ?= 14
+NEAR_FAST ?= 27
 characterise:
 	-signoff sim $(CHARACTERISE) hand --schematic --samples 0 --out build/characterise/hand
+	-signoff sim $(CHARACTERISE) trim --samples 0 --corner tt,slow,fast --at table=1 --out build/characterise/nominal
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner tt --at code=0,$(NEAR_TT),255 --out build/characterise/tt
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner slow --at code=0,$(NEAR_SLOW),255 --out build/characterise/slow
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner fast --at code=0,$(NEAR_FAST),255 --out build/characterise/fast
@@ -82,3 +83,9 @@ INTEGRATOR_CHARACTERISE = benches/integrator/characterise.toml
 characterise-integrator: netlists
 	-signoff sim $(INTEGRATOR_CHARACTERISE) integrator offset noise cmfb --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/integrator_crossings
 	-signoff sim $(INTEGRATOR_CHARACTERISE) noise_hand --schematic --corner tt --out build/characterise/integrator_hand
+
+# the cost of a limit cycle of the extracted loop against the yardstick deck, outside CI, after make build
+.PHONY: cost
+cost:
+	signoff extract signoff/asdm.toml asdm_comparator asdm_integrator
+	signoff sim benches/cost/cost.toml cost --corner tt --out build/cost

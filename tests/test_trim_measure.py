@@ -534,7 +534,8 @@ def test_budget_just_at_its_limit_passes_and_one_more_fails():
 def test_crossing_count_is_fixed():
     bench = load_bench()
     assert bench.PLANNED == 2 * (4 * 14 + 3 * 7 + 4 * 3) + 2 == 180
-    assert bench.CROSSINGS == bench.PLANNED + bench.SPARE
+    assert bench.CROSSINGS == bench.PLANNED + bench.MOVED + bench.SPARE
+    assert bench.MOVED == 2 * 4 * 3 * 2
 
 
 def test_count_is_printed(capsys):
@@ -761,16 +762,16 @@ def test_bench_on_a_delay_model_needs_no_spare_crossing(capsys, environment, tmp
     assert f"note: judged codes, {bench.JUDGED_PLANNED + 2 * len(bench.CHAIN)} crossings" in out
 
 
-def test_bench_whose_lag_estimate_falls_short_fails_within_its_budget(capsys, environment, tmp_path, monkeypatch):
-    # with a lag that depends little on the rate, every medium ramp enters past the trip point,
-    # and is crossed again from twice the margin, which leaves too few crossings for the rest
+def test_bench_whose_lag_estimate_falls_short_fails(capsys, environment, tmp_path, monkeypatch):
+    # with a lag that depends little on the rate, every medium ramp enters past the trip point and
+    # is crossed again from twice the margin; the fine pass of code 0 then misses twice
     monkeypatch.setenv("PATH", model_ngspice(tmp_path / "bin"))
     monkeypatch.setenv("MODEL_LAG", "2e-4")
     monkeypatch.setenv("MODEL_EXPONENT", "0.3")
     environment["SIGNOFF_TABLE"] = "1"
     code, out, err = run_bench(capsys, environment)
     assert code == 1 and out == ""
-    assert "would exceed the limit of" in err
+    assert "the fine crossing fell outside its ramp twice" in err
 
 
 def test_bench_whose_lag_estimate_falls_far_short_fails(capsys, environment, tmp_path, monkeypatch):

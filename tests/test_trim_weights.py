@@ -184,6 +184,19 @@ def test_a_low_guess_moves_up_toward_the_target(monkeypatch):
     assert crossed[:3] == [14, 15, 16] and 20 in crossed
 
 
+def test_a_moved_window_starts_next_to_the_last_one(monkeypatch):
+    # the target lies between codes 16 and 17, just past the first window
+    window, crossed = window_run(monkeypatch, lambda code: 0.9e-3 + 0.25e-3 * code, 15)
+    assert crossed[:6] == [14, 15, 16, 17, 18, 19]
+    assert window == [15, 16, 17]
+
+
+def test_a_moved_window_down_ends_next_to_the_last_one(monkeypatch):
+    window, crossed = window_run(monkeypatch, lambda code: 0.9e-3 + 0.25e-3 * code, 19)
+    assert crossed[:6] == [18, 19, 20, 15, 16, 17]
+    assert window == [15, 16, 17]
+
+
 def test_a_high_guess_moves_down_toward_the_target(monkeypatch):
     window, crossed = window_run(monkeypatch, lambda code: 0.25e-3 * code, 25)
     assert window == [19, 20, 21]

@@ -105,7 +105,6 @@ NEAR = 3
 # repeats of the ramp run; SPARE bounds the crossings made again from a wider margin
 PLANNED = 2 * (len(CHAIN) * len(FINE_CODES) + (len(CHAIN) - 1) * len(MEDIUM_CODES) + len(CHAIN) * NEAR) + 2
 SPARE = 8
-CROSSINGS = PLANNED + SPARE
 
 # Without the whole table the bench crosses only the codes that its rows judge: code 0, each
 # bit alone, the top code and the near codes, which the bit weights place. A window of near codes
@@ -113,7 +112,10 @@ CROSSINGS = PLANNED + SPARE
 JUDGED_CODES = (0,) + tuple(2 ** bit for bit in range(BITS)) + (CODES[-1],)
 SHIFTS = 2
 JUDGED_PLANNED = 2 * len(CHAIN) * (len(JUDGED_CODES) + NEAR) + 2
-JUDGED_CROSSINGS = JUDGED_PLANNED + 2 * len(CHAIN) * NEAR * SHIFTS + SPARE
+MOVED = 2 * len(CHAIN) * NEAR * SHIFTS
+JUDGED_CROSSINGS = JUDGED_PLANNED + MOVED + SPARE
+# the whole table places its near codes from its own curve, which a mismatch sample can bend
+CROSSINGS = PLANNED + MOVED + SPARE
 
 
 @dataclass
@@ -494,9 +496,9 @@ def near_window(setting, trips, guess, budget):
             cross_codes(setting, trips, window, f"near{shift}_fill", budget)
             return window
         if max(h[code] for code in window) < setting.target and window[-1] < CODES[-1]:
-            window = near_codes(min(window[-1] + NEAR // 2 + 1 + NEAR // 2, CODES[-1]))
+            window = near_codes(min(window[-1] + 1 + NEAR // 2, CODES[-1]))
         elif min(h[code] for code in window) > setting.target and window[0] > CODES[0]:
-            window = near_codes(max(window[0] - NEAR // 2 - 1 - NEAR // 2, CODES[0]))
+            window = near_codes(max(window[0] - 1 - NEAR // 2, CODES[0]))
         else:
             raise BenchError(f"h_target_mv {setting.target * 1e3:g} lies outside h of codes {CODES[0]} to {CODES[-1]}")
     raise BenchError(f"no two neighbouring codes bracket h_target_mv after {SHIFTS + 1} windows of near codes")
@@ -619,8 +621,9 @@ def main(environment=None, arguments=()):
     environment = os.environ if environment is None else environment
     if list(arguments) == ["--count"]:
         print(f"{JUDGED_CROSSINGS} crossings at most for each corner: {JUDGED_PLANNED} planned, "
-              f"{2 * len(CHAIN) * NEAR * SHIFTS} for moved near codes, {SPARE} spare")
-        print(f"{CROSSINGS} crossings at most with the whole table: {PLANNED} planned, {SPARE} spare")
+              f"{MOVED} for moved near codes, {SPARE} spare")
+        print(f"{CROSSINGS} crossings at most with the whole table: {PLANNED} planned, {MOVED} for moved near codes, "
+              f"{SPARE} spare")
         return 0
     if arguments:
         print(f"trim: unknown arguments {' '.join(arguments)}; the only one is --count", file=sys.stderr)
