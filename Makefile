@@ -68,6 +68,8 @@ NEAR_FAST ?= 27
 characterise:
 	-signoff sim $(CHARACTERISE) hand --schematic --samples 0 --out build/characterise/hand
 	-signoff sim $(CHARACTERISE) trim --samples 0 --corner tt,slow,fast --at table=1 --out build/characterise/nominal
+	-$(PYTHON) benches/trim/datasheet.py build/characterise/nominal/spec/trim build/characterise/comparator_h.csv \
+	  "the whole trim tables of make characterise (build/characterise/nominal) on commit $$(git rev-parse --short HEAD)"
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner tt --at code=0,$(NEAR_TT),255 --out build/characterise/tt
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner slow --at code=0,$(NEAR_SLOW),255 --out build/characterise/slow
 	-signoff sim $(CHARACTERISE) trim --samples 40 --corner fast --at code=0,$(NEAR_FAST),255 --out build/characterise/fast

@@ -23,11 +23,37 @@ A trim bit switches its finger group at the gate. When the bit is set, a pmos
 pass switch joins the group's gates to the opposite load node, so the fingers
 add cc width. When the bit is clear, a pmos pull-up holds the gates at vdd and
 the fingers are off. Both switches are driven from the bit through an inverter
-inside the cell, so a set bit raises h. Bit k of 1 to 7 is 2^(k-1) unit
-fingers of 0.45/0.5 um, and bit 0 is two unit fingers in series. The stack
-gives less than half a unit because of its body effect. In the run below, h
-at code 1 rises from code 0 by 0.37 to 0.38 of the rise to code 2 at the three
-corners.
+inside the cell, so a set bit raises h.
+
+Every finger of dc, cc and the trim has one size, 1.6/0.5 um. At the loads'
+current density (about 0.5 uA/um) the kit's models give a 1.8 um finger 0.44,
+0.61 and 0.29 times the current per um of a 0.45 um finger at tt, slow and
+fast, so bits drawn in fingers of different width would not keep their weight
+ratios over the corners. Bits 3 to 6 are 1, 2, 4 and 8 fingers, and bit 7 is 20 fingers
+rather than 16, because h bends over at the high codes and the ratio of bit 7
+to bit 6 would otherwise fall to about 1.55. The bits below one finger are
+ladders of fingers from the load node to vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - ladder, load node to vdd
+     - current of a finger at the loads' density, tt / slow / fast
+   * - 2
+     - two fingers in parallel, then one
+     - 0.51 / 0.56 / 0.45
+   * - 1
+     - three fingers in series
+     - 0.26 / 0.28 / 0.24
+   * - 0
+     - five fingers in series
+     - 0.15 / 0.16 / 0.13
+
+The current shares are from a DC sweep of the devices alone with the gate and
+drain joined, on 1.6 um fingers. A stack of
+two gives 0.38 to 0.44, which would put the ratio of
+the bit above it near 2.6, above the 2.5 of the project's row.
 
 Ports
 -----
@@ -48,7 +74,8 @@ Ports
    * - ibias
      - input
      - 1.0 uA reference current into the pin, sunk by a diode and mirrored
-       28 times into the stage's tail and 4 times into the preamplifier's
+       into the stage's tail (24.5 uA drawn) and the preamplifier's (3.5 uA
+       drawn)
    * - trim[7:0]
      - input
      - static hysteresis code, 0 or vdd, a set bit adds cc width
@@ -67,6 +94,8 @@ shared diffusions, as the extraction of the layout does, because the kit's ss
 and ff models give a multi-finger device more current per finger than single
 fingers. It is generated with its symbol by ``python3 -m
 lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
+The schematic holds 195 devices and the extracted layout 199, the four more
+being the end dummies of the two load rows.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +115,22 @@ lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
      - ibias diode
    * - MT
      - nfet
-     - 56
+     - 49
      - 2
-     - 56
-     - tail of the cross-coupled stage, 28 uA
+     - 4
+     - tail of the cross-coupled stage, 24.5 uA at MB's current density
    * - MTA
      - nfet
-     - 8
+     - 7
      - 2
-     - 8
-     - tail of the preamplifier, 4 uA
+     - 1
+     - tail of the preamplifier, 3.5 uA at MB's current density
    * - MA1, MA2
      - nfet
      - 8
      - 1
-     - 4
-     - preamplifier pair, ABBA with end dummies
+     - 2
+     - preamplifier pair, one finger a side each way (ABBA)
    * - MAL1, MAL2
      - nfet
      - 0.5
@@ -112,32 +141,44 @@ lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
      - nfet
      - 5
      - 0.5
-     - 4
-     - input pair of the cross-coupled stage, ABBA with end dummies
+     - 2
+     - input pair of the cross-coupled stage, ABBA
    * - MD1, MD2
      - pfet
-     - 10
+     - 9.6
      - 0.5
-     - 20
+     - 6
      - diode-connected loads (dc)
    * - MC1, MC2
      - pfet
-     - 11.5
+     - 11.2
      - 0.5
-     - 23
-     - fixed cross-coupled loads (cc), delta = 1.15 drawn at code 0
+     - 7
+     - fixed cross-coupled loads (cc), delta = 7/6 drawn at code 0
    * - MFP0, MFN0
      - pfet
-     - 0.45
+     - 1.6
      - 0.5
      - 1
-     - bit 0, two devices in series on each side
+     - bit 0, five devices in series on each side
+   * - MFP1, MFN1
+     - pfet
+     - 1.6
+     - 0.5
+     - 1
+     - bit 1, three devices in series on each side
+   * - MFP2, MFN2
+     - pfet
+     - 1.6
+     - 0.5
+     - 1
+     - bit 2, two devices in parallel at the load node and one to vdd
    * - MFPk, MFNk
      - pfet
-     - 0.45 x 2^(k-1)
+     - 1.6 x n
      - 0.5
-     - 2^(k-1)
-     - switched cc fingers of bit k = 1 to 7, one group a side
+     - n
+     - bits 3 to 7, n = 1, 2, 4, 8 and 20
    * - MSPk, MSNk
      - pfet
      - 0.5
@@ -160,13 +201,13 @@ lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
      - pfet
      - 2
      - 0.5
-     - 2
+     - 1
      - output stage
    * - M7, M8
      - nfet
      - 1
      - 2
-     - 2
+     - 1
      - output mirror
    * - MPA to MPD, MNA to MND
      - pfet, nfet
@@ -174,6 +215,11 @@ lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
      - 0.5
      - 1
      - output inverters
+
+The tail fingers of 12.25 and 7 um carry about 10% more current per um than
+MB's 1 um fingers at tt (1.00 to 1.17 times over the corners of the
+specification), so the tails are drawn at 24.5 and 3.5 uA of MB's density to
+hold the comparator's current near its budget of 34 uA.
 
 In the preamplifier the drain of the device on inn drives the input of the
 inp side of the stage, so the polarity of the outputs is that of an inp-driven
@@ -184,88 +230,77 @@ Layout
 
 The layout is built from the library's primitives only (see the library
 manual). Eight groups, each in its own guard ring, are stacked in one column
-with the routing channel on its left: the tail mirror, the nmos logic with M7
-and M8, the pmos logic with M5 and M6, the trim switches of the n side, the
-loads and trim fingers of the n side, the preamplifier with the stage's input
-pair, the loads and trim fingers of the p side, and the trim switches of the p
-side. Every port is labelled on its met4 spine. The area is 21799 um2.
+with the routing channel on its left: the bias, the nmos logic with M7 and M8,
+the pmos logic with M5 and M6, the trim switches of the n side, the loads of
+the n side, the preamplifier with the stage's input pair, the loads of the p
+side, and the trim switches of the p side. Every port is labelled on its met4
+spine. The area is 21337 um2.
 
-The wiring of the load nodes, of the trim gate nets and of the output stage
-sets the overshoot, so the layout keeps it short:
-
-- Each row of the loads holds one side only, so that it carries one load node.
-  The dc gates are joined to their drain on met1 beside the finger and take no
-  track.
-- The trim fingers of bits 0 to 6 sit in one row in the order of the bits,
-  with the lowest at the left end, and their gate tracks end at their last
-  finger. The codes near 5 mV set only low bits, and a set bit's gate net
-  hangs on the opposite load node.
-- The output chain has a row of its own in each logic group, apart from the
-  trim inverters, and the output stage sits next to the output mirror.
-- In the channel, the load nodes take the spines next to the groups, between
-  the vss and vdd spines, and the nets that move at a decision and the gate
-  nets have an empty slot either side. A gate net and a net of the output
-  stage share a slot, because one lies above the logic and the other within
-  it.
+- The dc, cc and trim fingers of one side sit in one row, so that the row
+  carries one load node. The ladders of bits 0 to 2 and the finger of bit 3
+  are at the left end, where their gate tracks end, then the units of two
+  fingers of bits 4 to 7 and of dc and cc between end dummies, and the odd cc
+  finger at the right end. The dc gates are joined to their drain on met1
+  beside the finger and take no track. The middle node of the bit 2 ladder has
+  two stripes, joined by a track that stays inside the row.
+- The pairs are single-finger ABBA rows without end dummies, and so are the
+  bias and output stage rows. Their mismatch moves the middle of the
+  hysteresis window or the tail current, which neither h nor the loop's duty
+  cycle sees, while every device is paid in each transient of the loop. The
+  load rows keep their dummies, because the match of dc, cc and the trim sets
+  h.
+- The output chain has a row of its own in each logic group, and the output
+  stage sits next to the output mirror. In the channel, the load nodes take
+  the spines next to the groups, and the nets that move at a decision and the
+  gate nets have an empty slot either side.
 
 The bench ``wiring`` of signoff/asdm.toml reads the wiring capacitance from
-the extracted netlist. The comparator study set a budget for each net
-(doc/studies/comparator_candidates.rst), which stretch rows print. The figures
-are from the extracted netlist of commit 811626b.
+the extracted netlist, and stretch rows print it against the budget of the
+comparator study (doc/studies/comparator_candidates.rst). Figures from
+``signoff run signoff/asdm.toml`` on commit 1299f38:
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - wiring (fF)
+     - previous layout (fF)
      - study budget (fF)
    * - loadp, to every other net
+     - 68.9
      - 102.0
      - 60
    * - loadn, to every other net
+     - 68.4
      - 99.9
      - 60
    * - between loadp and loadn
+     - 3.6
      - 13.0
      - 5
    * - prep, pren (preamplifier outputs)
+     - 25.0, 27.9
      - 32.0, 31.8
      - 30 each
    * - between prep and pren
+     - 9.5
      - 12.1
      -
-   * - gate nets of bits 0 to 3, p and n side
-     - 7.9 to 17.5
-     - 5 each
-   * - sense, mirror, buffer, outpb
-     - 20.4, 16.4, 18.6, 21.6
-     - 10 each
-   * - tail of the stage, of the preamplifier
-     - 90.4, 50.0
-     - 20, 10
 
-The load nodes miss the budget by two thirds. Each load node has about 170
-finger terminals (dc, cc and trim fingers, the switches and the output stage),
-and an exploratory extraction of a single row of 64 unit fingers, not kept in
-the repository, gave about 0.25 fF for each terminal's stripe, via stack and
-stub, so the rows alone hold about 45 fF before any routing. Exploratory runs of the study bench during the layout, which are not kept in
-the repository, pointed at the gate nets of the set bits and at the nets of
-the output stage as the wiring that cost most overshoot beyond the load nodes,
-so the layout was shortened there first.
-
-A second calculation of the wiring figure, at one point: an ngspice AC run on
-the capacitors of the same extracted netlist alone, with every other net
-grounded, gives 102.03 fF at loadp and 99.93 fF at loadn, the figures that
-``lavtrimcells.measure.wiring`` sums (tests/test_wiring.py holds the same
-comparison on a small case).
+Each load node has about 65 finger terminals against about 170 on the
+previous layout. The load nodes still miss the budget by about 15%.
 
 Performance
 -----------
 
 The figures below are from ``signoff run signoff/asdm.toml`` on commit
-811626b, which ended SIGNOFF OPEN, on the extracted netlist of the layout. The
-trim bench drives 1.0 uA into ibias from vdd and the input at 1.4 V common
-mode, and it feeds the trim pins from the corner's vdd.
+1299f38, which ended SIGNOFF OPEN only on the rows of the parts not yet
+built, on the extracted netlist of the layout. The trim bench drives 1.0 uA
+into ibias from vdd and the input at 1.4 V common mode, and it feeds the trim
+pins from the corner's vdd. In CI it crosses only the codes that its rows
+judge (code 0, each bit alone, code 255 and the three codes around the one
+nearest 5 mV, 106 crossings a corner); the whole table of every code is made
+by ``make characterise``.
 
 .. list-table::
    :header-rows: 1
@@ -276,53 +311,93 @@ mode, and it feeds the trim pins from the corner's vdd.
      - fast (ff, 3.6 V, -40 C)
      - limit
    * - h at code 0, trim_low (mV)
-     - 0.47
-     - 0.53
-     - 0.38
+     - 0.33
+     - 0.51
+     - 0.19
      - at most 5
    * - h at code 255, trim_high (mV)
-     - 31.2
-     - 40.5
-     - 24.5
+     - 30.0
+     - 39.6
+     - 23.2
      - at least 17
    * - h at code 1 minus code 0 (mV)
-     - 0.20
      - 0.25
-     - 0.16
+     - 0.35
+     - 0.17
      - at least 0.05 (project row)
    * - code nearest 5 mV, its h (mV)
-     - 16, 4.94
-     - 13, 5.07
-     - 21, 4.94
+     - 19, 4.90
+     - 14, 5.12
+     - 27, 4.96
      -
    * - step near 5 mV, mean over the code either side (mV)
-     - 0.26
-     - 0.35
-     - 0.20
-     -
-   * - trip-point asymmetry at that code (mV)
-     - 0.00002
-     - 0.00004
-     - 0.00007
-     -
+     - 0.24
+     - 0.33
+     - 0.16
+     - at most 0.3 at tt (project row)
+   * - bit-weight ratios, least and greatest
+     - 1.73, 2.16
+     - 1.73, 2.16
+     - 1.74, 2.17
+     - 1.6 to 2.5 (project rows)
    * - overshoot at 6 mV/us (mV)
-     - 0.88
-     - 1.12
-     - 0.75
+     - 0.83
+     - 0.96
+     - 0.73
      - at most 1.2 (project row)
    * - delay at 6 mV/us (ns)
-     - 146
-     - 187
-     - 124
+     - 139
+     - 160
+     - 122
      - 20 (stretch, unmet)
    * - supply current, ibias excluded (uA)
-     - 32.7
-     - 32.0
-     - 33.2
+     - 32.3
+     - 33.6
+     - 29.4
      -
 
+A bit-weight ratio is the rise of h over code 0 with one bit set, over that of
+the bit below. From bit 1 up they are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1/0
+     - 2/1
+     - 3/2
+     - 4/3
+     - 5/4
+     - 6/5
+     - 7/6
+   * - tt
+     - 1.81
+     - 2.16
+     - 1.97
+     - 2.00
+     - 1.88
+     - 1.73
+     - 1.78
+   * - slow
+     - 1.79
+     - 2.16
+     - 1.87
+     - 1.99
+     - 1.88
+     - 1.73
+     - 1.78
+   * - fast
+     - 1.84
+     - 2.17
+     - 2.11
+     - 2.02
+     - 1.90
+     - 1.74
+     - 1.79
+
 h against code at every corner is in ``doc/comparator_h.csv``, which
-``benches/trim/datasheet.py`` writes from the run's trim tables. Its source
+``benches/trim/datasheet.py`` writes from the whole trim tables of ``make
+characterise`` (build/characterise/nominal) on commit 1299f38. Its source
 columns say how each value was found (see the bench's README). Selected codes:
 
 .. list-table::
@@ -340,43 +415,42 @@ columns say how each value was found (see the bench's README). Selected codes:
      - 128
      - 255
    * - tt (mV)
-     - 0.47
-     - 0.68
-     - 1.02
-     - 1.59
-     - 2.74
-     - 4.94
-     - 8.75
-     - 14.56
-     - 22.26
-     - 31.21
+     - 0.33
+     - 0.58
+     - 0.78
+     - 1.31
+     - 2.25
+     - 4.17
+     - 7.55
+     - 12.84
+     - 22.60
+     - 30.00
    * - slow (mV)
-     - 0.53
-     - 0.79
-     - 1.20
-     - 1.91
-     - 3.36
-     - 6.16
-     - 11.05
-     - 18.60
-     - 28.68
-     - 40.49
+     - 0.51
+     - 0.86
+     - 1.13
+     - 1.86
+     - 3.04
+     - 5.56
+     - 10.02
+     - 16.97
+     - 29.82
+     - 39.59
    * - fast (mV)
-     - 0.38
-     - 0.54
-     - 0.82
-     - 1.28
-     - 2.21
-     - 3.97
-     - 6.99
-     - 11.56
-     - 17.56
-     - 24.48
+     - 0.19
+     - 0.36
+     - 0.50
+     - 0.87
+     - 1.63
+     - 3.10
+     - 5.72
+     - 9.81
+     - 17.42
+     - 23.19
 
-h at a fixed code is 1.25 times tt at slow and 0.80 times tt at fast near
-5 mV, against 1.66 and 0.58 for the first comparator, because delta at code 0
-is drawn from dc and cc fingers of the same width, so that the narrow-width
-effects of the two cancel at every corner.
+h at a fixed code is about 1.3 times tt at slow and 0.75 times tt at fast near
+5 mV. At slow, codes 15 and 16 differ by only 0.06 mV, because bit 4 there
+adds little more than bits 0 to 3 together; h still rises with every code.
 
 The hysteresis is found from slow transient ramps, not from a DC sweep, because
 the ngspice DC analysis restarts from a fresh operating point when Newton
@@ -385,23 +459,24 @@ the passes and their rates.
 
 The overshoot is the input beyond the DC trip point at the output edge under
 a 6 mV/us ramp at the code nearest 5 mV, the larger of the two directions, and
-the delay is the time from the trip point to the edge, so the delay is the
-overshoot over the slope. The loop sees the same lag, which is why the
-calibration subtracts the overshoot of each code.
+the delay is the time from the trip point to the edge. The loop sees the same
+lag, which is why the calibration subtracts the overshoot of each code.
 
 The 120 mismatch samples of the specification's Monte Carlo rows run the bench
-in its short form in CI, which measures only the supply current (26.7 to
-35.9 uA over the three corners).
+in its short form in CI, which measures only the supply current (23.9 to
+34.8 uA over the three corners).
 
 Hysteresis over mismatch
 ------------------------
 
 ``make characterise`` ran the trim bench on the extracted layout of commit
-811626b over 40 mismatch samples at each corner, with the seeds that signoff
+1299f38 over 40 mismatch samples at each corner, with the seeds that signoff
 uses for its samples (1 to 40), crossing both trip points of code 0, of the
 corner's nominal code nearest 5 mV and of code 255 (build/characterise/tt,
 slow and fast). The figures are least, greatest and sigma as signoff prints
-them, in mV.
+them, in mV. These samples are the comparator's own bench; the same seed
+gives another sample inside the loop, because ngspice draws mismatch in
+instance order.
 
 .. list-table::
    :header-rows: 1
@@ -412,49 +487,43 @@ them, in mV.
      - h at code 255
      - trip-point asymmetry at the nominal code
    * - tt
-     - 0 to 2.53, 0.60
-     - 3.22 to 7.05, 0.97 (16)
-     - 28.9 to 33.0, 0.93
-     - -13.6 to 12.2, 5.20
+     - 0 to 2.35, 0.51
+     - 2.64 to 6.89, 0.82 (19)
+     - 27.8 to 32.5, 1.01
+     - -12.5 to 10.7, 5.19
    * - slow
-     - 0 to 2.62, 0.63
-     - 3.42 to 7.27, 0.98 (13)
-     - 38.1 to 42.2, 0.97
-     - -14.5 to 12.8, 5.27
+     - 0 to 2.71, 0.58
+     - 3.00 to 7.65, 0.87 (14)
+     - 37.2 to 42.2, 1.08
+     - -12.6 to 10.4, 5.29
    * - fast
-     - 0 to 2.33, 0.55
-     - 3.29 to 6.99, 0.92 (21)
-     - 22.3 to 26.4, 0.89
-     - -13.5 to 12.2, 5.09
+     - 0 to 2.08, 0.44
+     - 3.19 to 6.77, 0.73 (27)
+     - 21.2 to 25.6, 0.95
+     - -12.6 to 10.4, 5.23
 
 No sample has h at code 0 above 4 mV or h at code 255 below 6 mV, so every
-sample can reach 5 mV with some code. Six of the 40 samples at each corner
-have no hysteresis at code 0, because their mismatch takes delta below 1 there;
-their h rises from a higher code on. At the nominal code the samples spread
-over about +-2 mV, which at 0.2 to 0.35 mV a step is up to about 10 codes
-either way, so the calibration searches the whole code range (lavtrimcells
-architecture, section 6). The asymmetry is the comparator's input offset,
-which shifts the window of the integrator output and not its width.
+sample can reach 5 mV with some code. 7, 4 and 11 of the 40 samples at tt, slow
+and fast have no hysteresis at code 0, because their mismatch takes delta
+below 1 there. At the nominal code the samples spread over about +-2 mV,
+which is up to about 10 codes either way, so the calibration searches the whole
+code range. The asymmetry is the comparator's input offset, which shifts the
+window of the integrator output and not its width.
 
 The whole trim bench over mismatch samples 1 to 10 at tt
-(build/characterise/table) gives an overshoot of 0.84 to 0.98 mV at each
-sample's code nearest 5 mV (mean 0.92 mV, sigma 0.047 mV). Against the
-nominal 0.88 mV, which the calibration subtracts, the samples lie 0.03 mV
-below to 0.11 mV above, -0.6% to +2.2% of 5 mV in the trimmed h. That is the
-budget's row for the overshoot spread over mismatch. In one of the ten samples h is zero at codes 0 and 1, so the
-rise from code 0 to code 1 is zero there, while the row on that rise is judged
-at the nominal corners only.
-
-Against the schematic of candidate b in the comparator study (7 bits, code 0
-at slow 0.08 to 2.75 mV with sigma 0.70 mV, code 127 at fast 22.2 to 25.8 mV
-with sigma 0.95 mV), the layout keeps the same spread.
+(build/characterise/table) gives an overshoot of 0.76 to 0.89 mV at each
+sample's code nearest 5 mV (mean 0.82 mV), against the nominal 0.83 mV that
+the calibration subtracts, so -1.4% to +1.1% of 5 mV in the trimmed h. Over
+the same samples the bit-weight ratios range from 1.57 to 2.98. In one sample
+h is zero at codes 0 and 1, so it has no ratios, and in another bit 1 over bit
+0 is 2.98, past the 2.8 of the calibration's weight check. The project's ratio
+rows and the weight check are judged at the nominal corners only, where the
+mismatch search of the calibration does not run the check.
 
 The review draw of the comparator study (``--seed 9001``, 24 samples, tt) at
-code 16 gives 2.42 to 7.21 mV with sigma 1.22 mV (build/characterise/review),
-against 2.31 to 8.93 mV with sigma 1.6 mV for the first comparator's layout at
-its nominal code 15 in the design review. The review's own seed numbering could
-not be confirmed from its records, so this may be a different draw from the
-review's.
+code 19 gives 2.86 to 6.53 mV with sigma 1.04 mV (build/characterise/review),
+against 2.42 to 7.21 mV with sigma 1.22 mV for the previous layout at its
+nominal code 16.
 
 Hand check of the hysteresis
 ----------------------------
@@ -465,12 +534,12 @@ square-law expression, divided here by the preamplifier gain A:
     h = 2 sqrt(I_tail / (uCox (W/L)q)) (sqrt(delta) - 1) / (sqrt(delta) + 1) / A
 
 The deck benches/trim/hand.sp (``make characterise``, build/characterise/hand,
-schematic at tt) gives A = 4.0036 from a DC sweep of +-1 mV and uCox =
-113.9 uA/V2 from the slope of sqrt(Id) against Vgs of one 1.25/0.5 um input
-finger at 3.5 uA with its source at 0.5 V (the stage's tail node sits at
-0.53 V). With I_tail = 28 uA and (W/L)q = 10, the first factor is 0.3135 V.
-delta is (W/L)cc / (W/L)dc = (11.5 + 0.225 code) / 10 with drawn widths, taking
-bit 0 as half a unit.
+schematic at tt) gives A = 4.028 from a DC sweep of +-1 mV and uCox =
+113.2 uA/V2 from the slope of sqrt(Id) against Vgs of one 2.5/0.5 um input
+finger at 6.125 uA with its source at 0.5 V (the stage's tail node sits at
+0.53 V). With I_tail = 24.5 uA and (W/L)q = 10, the first factor is 0.294 V.
+delta is the cc fingers over the dc fingers, counting a ladder by the current
+share of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -481,42 +550,36 @@ bit 0 as half a unit.
      - h = h_s / A (mV)
      - h, trim bench at tt (mV)
      - ratio
-     - delta that gives the bench's h
    * - 0
-     - 1.150
-     - 10.95
-     - 2.74
-     - 0.474
-     - 0.173
-     - 1.025
-   * - 16
-     - 1.510
-     - 32.19
-     - 8.04
-     - 4.943
-     - 0.615
-     - 1.288
+     - 1.167
+     - 11.3
+     - 2.81
+     - 0.330
+     - 0.12
+   * - 19
+     - 1.567
+     - 32.9
+     - 8.17
+     - 4.899
+     - 0.60
 
-The expression gives 1.6 to 6 times the measured hysteresis, the same pattern
-as on the first comparator (2.5 to 10 times). At the trip point the cc device
-of the off side leaves the triode region while the dc device of the other side
-sits at Vsd = Vsg, and the output conductance of the loads takes a few percent
-off delta, which near delta = 1 is most of delta - 1. The unit trim finger of
-0.45 um carries more current per um than the 0.5 um fingers of dc and cc
-(narrow-width effect), which the drawn delta does not count either. The last
-column is the delta that the expression needs to give the measured h. The
-check would catch a preamplifier gain of 2 or 8 (h off by a factor of 2) or a
-trim that lowers h.
+The expression gives 1.7 to 8 times the measured hysteresis, the same pattern
+as on the previous layouts. At the trip point the cc device of the off side
+leaves the triode region while the dc device of the other side sits at
+Vsd = Vsg, and the output conductance of the loads takes a few percent off
+delta, which near delta = 1 is most of delta - 1. The check would catch a
+preamplifier gain of 2 or 8 at code 19 only. A second model, with delta taken
+from the drain currents at the trip point, is open.
 
 Corners outside the specification's table
 -----------------------------------------
 
 The trim bench was run once, outside CI, on the extracted layout of commit
-811626b at the crossing corners of the plan (``make characterise``,
-build/characterise/crossings). The comparator holds no resistor or
-capacitor device, so the corners of passives against transistors are those
-of its transistors and were not run apart. trim_low, trim_high and the
-overshoot row hold at each corner.
+1299f38 at the crossing corners of the plan (``make characterise``,
+build/characterise/crossings). The comparator holds no resistor or capacitor
+device, so the corners of passives against transistors are those of its
+transistors and were not run apart. trim_low, trim_high, the overshoot and the
+ratio rows hold at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -525,40 +588,52 @@ overshoot row hold at each corner.
      - h code 0 (mV)
      - h code 255 (mV)
      - code nearest 5 mV
+     - step near 5 mV (mV)
+     - ratios, least and greatest
      - overshoot (mV)
      - delay (ns)
      - current (uA)
    * - ss, 3.0 V, -40 C
-     - 0.52
-     - 24.1
-     - 21
-     - 0.83
-     - 139
-     - 30.6
+     - 0.40
+     - 22.8
+     - 25
+     - 0.15
+     - 1.71, 2.12
+     - 0.66
+     - 110
+     - 36.3
    * - ff, 3.0 V, 125 C
-     - 0.28
-     - 42.8
-     - 13
-     - 1.07
-     - 179
-     - 32.8
+     - 0.19
+     - 42.4
+     - 14
+     - 0.36
+     - 1.76, 2.27
+     - 1.04
+     - 173
+     - 27.9
    * - sf, 3.3 V, 27 C
-     - 0.43
-     - 30.1
-     - 17
+     - 0.27
+     - 30.2
+     - 20
+     - 0.24
+     - 1.74, 2.18
      - 0.88
-     - 147
-     - 33.4
+     - 146
+     - 27.1
    * - fs, 3.3 V, 27 C
-     - 0.50
-     - 32.4
-     - 15
-     - 0.90
-     - 151
-     - 31.9
+     - 0.37
+     - 30.0
+     - 19
+     - 0.25
+     - 1.72, 2.14
+     - 0.76
+     - 126
+     - 37.9
 
-study:crossings stays pending for the whole block, whose other cells are not
-drawn yet.
+The comparator draws 36.3 and 37.9 uA at ss and cold and at fs, over the 34 uA
+of its budget, because the wide tail fingers carry up to 1.33 times MB's
+current per um there. study:crossings stays pending for the whole block, whose
+other cells are not drawn yet.
 
 Open items
 ----------
@@ -568,20 +643,20 @@ Open items
 
    * - item
      - state
+   * - devices of the extracted layout
+     - 199, at the 200 of the loop's budget; the trim needs equal fingers for
+       its weight ratios, so bits 5 to 7 hold 28 fingers a side
    * - overshoot at most 0.6 mV at tt (the plan's aim)
-     - 0.88 mV. The row of 1.2 mV is met at every corner (1.12 mV at slow).
+     - 0.83 mV. The row of 1.2 mV is met at every corner (0.96 mV at slow).
    * - wiring budget of the comparator study
-     - missed on the load nodes (102 and 100 fF against 60 fF), between them
-       (13 fF against 5 fF) and on the preamplifier outputs (32 fF against
-       30 fF), printed by the stretch rows.
+     - missed on the load nodes (69 fF against 60 fF), printed by the stretch
+       rows
    * - delay at most 20 ns (stretch)
-     - unmet, 124 to 187 ns, because the delay is the overshoot over the slope
-   * - step near 5 mV
-     - 0.26 mV at tt and 0.35 mV at slow, against the plan's 0.3 mV at tt.
-       Half a step is 2.6% and 3.5% of 5 mV.
-   * - bit weights for the calibration's check
-     - the increment of h of each bit alone over the one below is 2.62 to
-       2.72 for bit 1 over bit 0 and 1.54 to 2.07 for the others (trim tables
-       of the run above), inside the check's 1.4 to 2.8 but near its top for
-       bit 1 and its foot for bit 7. h bends down at the high codes, since
-       the steps shrink as delta grows.
+     - unmet, 122 to 160 ns, because the delay is the overshoot over the slope
+   * - step near 5 mV at slow
+     - 0.33 mV (0.24 mV at tt, where the row holds). Half a step is 3.3% of
+       5 mV.
+   * - second hand model of h
+     - open
+   * - current at the crossing corners
+     - 36.3 and 37.9 uA at ss and cold and at fs, against the 34 uA budget

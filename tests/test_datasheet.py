@@ -45,5 +45,19 @@ def test_a_missing_code_fails(tmp_path):
 
 def test_a_missing_corner_fails(tmp_path):
     write_table(tmp_path / "run" / "tt", range(256), 1.0)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(SystemExit, match="slow"):
+        load().main(tmp_path / "run", tmp_path / "table.csv", "a test run")
+
+
+def test_folders_named_with_the_table_parameter_are_found(tmp_path):
+    for corner in ("tt", "slow", "fast"):
+        write_table(tmp_path / "run" / f"{corner}_table_1.0", range(256), 1.0)
+    load().main(tmp_path / "run", tmp_path / "table.csv", "a test run")
+    assert (tmp_path / "table.csv").is_file()
+
+
+def test_the_last_corner_missing_fails(tmp_path):
+    for corner in ("tt", "slow"):
+        write_table(tmp_path / "run" / corner, range(256), 1.0)
+    with pytest.raises(SystemExit, match="fast"):
         load().main(tmp_path / "run", tmp_path / "table.csv", "a test run")

@@ -196,9 +196,9 @@ def ladders(width, length, top):
     return tuple(Ladder(width, length, level) for level in levels)
 
 
-# Every finger of the loads and the trim has one size, because the kit's models give a finger of
-# 1.6 um only 0.30 to 0.60 of the current per um of a 0.5 um finger at the loads' current density,
-# and that share moves with the corner; bits of different finger width would not keep their weight
+# Every finger of the loads and the trim has one size, because at the loads' current density the
+# kit's models give a 1.8 um finger 0.29 to 0.61 times the current per um of a 0.45 um finger, and
+# that share moves with the corner; bits of different finger width would not keep their weight
 # ratios. The ladders stand in for fractions of a finger, and bit 7 holds 20 fingers, not 16,
 # because h bends over at the top codes. The wide tail fingers carry about 10% more current per um
 # than MB's at tt, so the tail is drawn at 24.5 and 3.5 uA of MB's density.
