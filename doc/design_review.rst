@@ -197,3 +197,94 @@ cases by hand and ran no simulation. The rows below keep the same columns.
      - minor
      - The span is measured on calibrated extreme samples.
      - open (calibration)
+
+Revision 4 of the plan followed the sign-off of the redrawn comparator and of
+the integrator and a timed run of the two extracted cells in a closed loop
+(R20 to R26), with one review pass against the budgets (R27 to R31). No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The extracted comparator (520 devices) and integrator (310) in a
+       zero-input loop cost 5.4 s of one core a cycle, so the locked counts
+       need about 14.5 core-hours against about 1.5 on two cores.
+     - blocks the 60-minute limit
+     - A cost bench with a fixed yardstick deck, cells drawn for a device
+       target, the calibration inside one transient, tolerances from
+       convergence runs, the full trim table out of CI.
+     - the cost bench and doc/budget.rst: the redrawn comparator has 199
+       extracted MOSFETs and the nominal cycle 1.30 yardstick runs against
+       1.73 to 2.03; the estimate is 6.5 core-hours, 4.1 with the levers
+       measured so far. study:ci_time stays pending.
+   * - R21
+     - With one seed the comparator gives another mismatch sample inside the
+       loop than alone, because ngspice draws mismatch in instance order.
+     - misleads comparisons
+     - Figures of one sample are compared only within one bench.
+     - the mismatch tables of doc/comparator.rst name their bench
+   * - R22
+     - The comparator schematic is a device list of 492 transistors and 1968
+       labels on one sheet.
+     - readability
+     - Hierarchical sheets with instance arrays and wires.
+     - open (schematics issue); the redraw has 195 devices
+   * - R23
+     - The extracted C_int is about 42 pF where 40 pF is drawn.
+     - erodes h_trimmed
+     - The calibration's capacitance is an input.
+     - open (calibration); the cost bench's h_loop uses 40 pF and reads
+       about 8% above the vint peak
+   * - R24
+     - The integrator's common mode is 1.252 V at ff, 3.0 V, 125 C.
+     - erodes integrator_cm at a crossing
+     - The whole modulator's crossing run decides.
+     - open, study:crossings
+   * - R25
+     - The square-law check of h gives 1.6 to 6 times the bench's h.
+     - weak hand check
+     - A second model with delta from the drain currents at the trip point.
+     - open (schematics issue); on the redraw the square law gives 1.7 to 8
+       times
+   * - R26
+     - The integrator draws 7.75 uA against 4 uA planned.
+     - budget
+     - The supply table carries the drawn figures.
+     - open (supply row of the modulator)
+   * - R27
+     - The named levers give about 3 times, not 10.
+     - blocks the 60-minute limit
+     - Each lever measured for each CI item; a device target for every cell.
+     - doc/budget.rst: devices 1.3 to 1.6 times, a 100 ns step 1.25 times
+       (the only setting that meets the convergence limits), reltol 1e-4
+       fails them
+   * - R28
+     - The fixed costs of each run were not counted.
+     - budget
+     - Rows for them in the budget; one session a sample.
+     - doc/budget.rst: model load and operating point about 2 s a run; the
+       trim bench crosses 106 trip points a nominal corner instead of 180
+   * - R29
+     - sndr and overload each calibrate again.
+     - budget
+     - Only the search runs there, counted in the budget.
+     - doc/budget.rst counts 192 cycles for these searches
+   * - R30
+     - The own mismatch rows of codes 0 and the top code cost 0.45
+       core-hours as separate runs.
+     - budget
+     - Both codes in the calibration's session.
+     - open (calibration)
+   * - R31
+     - A search code does not cost the nominal cycle.
+     - budget
+     - The cost bench prices a code by its period.
+     - the cost bench: 153 points a pair of edges and 53.6 a microsecond at
+       the trim bench's tolerances, so code 96 costs 2.2 times code 19
