@@ -70,6 +70,10 @@ own above the row. A local gate with no stripe of its net beside it raises
 ``ValueError``. With ``partial=True`` a track ends 0.3 um past its net's last
 via instead of at the row's end, and ``Row.ends`` gives each track's right
 end. Nets whose fingers sit at the left end of such a row keep short tracks.
+A net named in ``internal`` gets its track as any other, but the track is left
+out of ``Row.tracks``, so a group does not bring it out. It joins the two
+stripes of a node inside one device, such as the middle node of a trim ladder
+with two fingers in parallel at the load node.
 
 Two helpers write the segments:
 
@@ -152,6 +156,10 @@ style="abba", dummies=1)`` draws a matched pair of two-finger units.
      - one row of a b b a repeated, ``units`` units a side (an even number)
    * - cross
      - two rows, a b over b a, ``units`` units a side in each row
+   * - single
+     - one row of single fingers a b b a, with the b drain shared and the a
+       drain at both ends (``units`` must be 1), for a pair of two fingers
+       a side
 
 The end dummies of a pair are separate devices on the rail, because the
 source of a pair is a signal net. ``pair.rows`` with the same arguments
@@ -164,7 +172,7 @@ and a row with one diode-connected nmos load on each drain. The loads have
 their gate and drain at ``supply`` and share that diffusion, and their
 sources are the pair's drains. The gain is the square root of the pair's W/L
 over the load's W/L, less the load's body effect, so it holds over the
-corners. ``pair.preamp_rows`` returns its rows.
+corners. ``pair.preamp_rows`` returns its rows and takes ``style``.
 
 Mirrors
 -------

@@ -57,6 +57,23 @@ uV high at code 0 (0.295 mV) and 4.4 uV high at code 20 (5.002 mV). On the
 extracted netlist of the earlier layout at tt, code 40 crossed its upper trip
 point at 9.8101 mV at 3 mV/ms, 9.7997 mV at 1 mV/ms and 9.7942 mV at 0.3 mV/ms.
 
+## Codes
+
+In CI the bench crosses only the codes that its rows judge, down to the fine
+pass: code 0, each bit alone (codes 1, 2, 4 to 128) and code 255. h at the
+other codes is guessed from these by adding the weight of each set bit, and
+the three codes around the guess nearest h_target_mv are crossed. While two
+neighbouring crossed codes do not bracket the target, the window moves by
+three codes toward it, at most twice, and the bench fails when it is still
+not bracketed. The code nearest the target and both its neighbours are then
+crossed. With the corner parameter table = 1 the bench makes the whole table
+below instead, which `make characterise` runs at the three corners for the
+datasheet.
+
+From the codes of each bit alone the bench prints the bit-weight ratios: the
+rise of h over code 0 with bit k set, over that with bit k - 1 set. A bit that
+adds no hysteresis leaves every ratio unprinted, so their rows fail.
+
 ## Table
 
 Fourteen codes are crossed down to the fine pass: 0, 1, 2, 4, 8, 16, 32, 64, 96,
@@ -98,19 +115,19 @@ its corner at every code that both hold.
 
 ## Cost
 
-A corner takes 180 crossings in nine ngspice runs: four crossings for each trip
-point of the 14 fine codes and the 3 near codes, three for each of the 7 medium
-codes, and the 2 repeats of the ramp run. Up to 8 crossings more are allowed
-for trip points crossed again, and the bench fails before it would exceed 188.
-`python3 benches/trim/trim.py --count` prints the limit, and the bench's last
-line gives the count used. ngspice is held to one thread (num_threads), because
-it otherwise takes two.
+With the judged codes a corner plans 106 crossings: four for each trip point
+of the 10 judged codes and the 3 near codes, and the 2 repeats of the ramp run.
+The two moves of the near window may take 48 more, and 8 are spare for trip
+points crossed again, so the bench fails before it would exceed 162. The whole
+table plans 180 crossings (14 fine codes, 7 medium codes with three passes,
+the near codes and the repeats) and is bounded at 236. `python3
+benches/trim/trim.py --count` prints both limits, and the bench's last line
+gives the count used. ngspice is held to one thread (num_threads), because it
+otherwise takes two.
 
-In a run of `signoff sim` with the 7-bit trim, over the three corners at once,
-on the extracted netlist of the layout with 1.4 um trim units, each corner used
-172 crossings and took 253 s (tt), 259 s (slow) and 261 s (fast). A crossing cost about 1 s
-there, the ramp run about 30 s and the loading of the models about 4 s for each
-run.
+On the redrawn comparator (199 extracted devices, commit 1299f38) each
+nominal corner of CI used 106 crossings, and the whole specification group of
+`signoff run signoff/asdm.toml` took 143 s on eight cores.
 
 ## Ramp and current
 
@@ -134,8 +151,10 @@ hold one circuit or one mismatch sample.
 |---|---|
 | h_code_min_mv, h_code_max_mv | h at code 0 and at code 255 |
 | h_step1_mv | h at code 1 minus h at code 0 |
-| h_code_N_mv | h at code N, for N = 0 to 255, from the table (column source of trim_table.csv) |
-| code_near5, h_near5_mv | of the three near codes, the one whose h is nearest h_target_mv (a tie goes to the lower code), and its h |
+| h_code_N_mv | h at each crossed code N, or at every code with the whole table (column source of trim_table.csv) |
+| code_near5, h_near5_mv | of the near codes, the one whose h is nearest h_target_mv (a tie goes to the lower code), and its h |
+| step_near5_mv | mean step of h from the code below code_near5 to the code above |
+| weight_ratio_K, weight_ratio_least, weight_ratio_greatest | rise of h of bit K alone over that of bit K - 1, for K = 1 to 7, and the least and greatest of them |
 | asymmetry_mv | (upper + lower) / 2 at that code |
 | overshoot_mv, delay_ns | ramp response at that code |
 | comparator_idd_ua | supply current at zero input, reference current excluded |
@@ -175,5 +194,6 @@ be read.
 `hand.sp` is a deck of `characterise.toml`. On the schematic it prints the
 preamplifier gain from a DC sweep of +-1 mV, the tail node of the
 cross-coupled stage, and uCox of one finger of that stage's input pair from the
-slope of sqrt(Id) against Vgs at 3.5 uA, a quarter of the half tail, with its
+slope of sqrt(Id) against Vgs of a 2.5/0.5 um finger at 6.125 uA, half of the
+half tail as drawn, with its
 source at 0.5 V.
