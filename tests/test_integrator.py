@@ -31,8 +31,11 @@ def test_pmos_units_add_up_to_the_tail_and_legs():
     assert counts["MT"] == 16 and counts["MPD"] == 4 and counts["MPZ"] == 3
     # at balance the CMFB diode takes the source current less half the two tails
     sizing = sizes.INTEGRATOR
-    assert sizing.source - sizing.cmfb_tail == sizing.sense
-    assert sizing.tail // 2 == 4 * sizing.fixed * sizing.diode // 4 + 1
+    assert sizing.source - sizing.cmfb_tail == sizing.sense.width / sizing.control.width
+    # the fixed stack carries about 1.06 times the current per um of the 3 um diode at every corner,
+    # so seven units of current need a little less than seven thirds of its width
+    diode = sizing.load_diode.width / sizing.diode
+    assert sizing.fixed * sizing.load.width / diode == pytest.approx((sizing.tail // 2 - 1) / 1.06, rel=0.02)
 
 
 def test_stacked_load_unit_is_a_chain_to_the_rail():
@@ -55,16 +58,14 @@ def test_cint_is_two_anti_parallel_arrays_of_equal_units():
     assert {(device.width, device.length) for device in capacitors} == {(28.7, 28.7)}
 
 
-def test_load_rows_have_both_sides_centred_on_the_diode():
+def test_load_rows_put_the_diode_between_the_sides():
     rows = integrator.LOAD_ROWS
-    middle = rows.index("D")
-    for side in "PN":
-        places = [index for index, label in enumerate(rows) if label == side]
-        assert sum(places) / len(places) == pytest.approx(middle)
+    assert sorted(rows) == ["D", "N", "P"]
+    assert rows.index("D") == 1
 
 
 def test_load_rows_that_miss_a_load_fail(monkeypatch):
-    monkeypatch.setattr(integrator, "SIZING", replace(sizes.INTEGRATOR, fixed=6))
+    monkeypatch.setattr(integrator, "SIZING", replace(sizes.INTEGRATOR, fixed=2))
     with pytest.raises(ValueError, match="fixed loads"):
         integrator.load_rows(None)
 

@@ -9,9 +9,8 @@ from .integrator_devices import CELL, INTEGRATOR, PORTS
 
 SIZING = INTEGRATOR
 
-# rows of the fixed loads, bottom to top, with the diode in the middle; both sides have their
-# centroid on the diode's row
-LOAD_ROWS = "PNNPPNNDPNPPNPN"
+# the fixed load of each side is one wide stack, one row each, on either side of the diode
+LOAD_ROWS = "PDN"
 ROWS_PER_GROUP = 3
 
 
@@ -54,20 +53,20 @@ def cmfb(layout):
 
 
 def load_rows(layout):
-    """The fixed loads a row each, then the controlled loads and the CMFB diodes."""
-    load, control = SIZING.load, SIZING.control
-    if LOAD_ROWS.count("P") != SIZING.fixed or LOAD_ROWS.count("N") != SIZING.fixed or LOAD_ROWS.count("D") != SIZING.diode:
+    """The fixed loads and their diode a row each, then the controlled loads and the CMFB diode."""
+    if LOAD_ROWS.count("P") != SIZING.fixed or LOAD_ROWS.count("N") != SIZING.fixed or LOAD_ROWS.count("D") != 1:
         raise ValueError("the load rows do not hold the fixed loads and the diode of the sizing")
-    if SIZING.sense != 2:
-        raise ValueError("the CMFB diode row holds two fingers")
-    drains = {"P": "vintp", "N": "vintn", "D": "vbl"}
+    drains = {"P": ("vintp", SIZING.load), "N": ("vintn", SIZING.load), "D": ("vbl", SIZING.load_diode)}
     found = []
     for index, label in enumerate(LOAD_ROWS):
-        segment = stack_segment(drains[label], "vbl", "vss", load)
-        found.append(row.build(layout, f"{CELL}_load{index}", "nfet", load.width, load.length, [segment], "vss"))
-    for name, (left, right) in (("control", ("vintp", "vintn")), ("sense", ("cmfb", "cmfb"))):
-        found.append(row.build(layout, f"{CELL}_{name}", "nfet", control.width, control.length,
-                               [shared_stacks(left, right, "cmfb", "vss", control)], "vss"))
+        drain, size = drains[label]
+        segment = stack_segment(drain, "vbl", "vss", size)
+        found.append(row.build(layout, f"{CELL}_load{index}", "nfet", size.width, size.length, [segment], "vss"))
+    control, sense = SIZING.control, SIZING.sense
+    found.append(row.build(layout, f"{CELL}_control", "nfet", control.width, control.length,
+                           [shared_stacks("vintp", "vintn", "cmfb", "vss", control)], "vss"))
+    found.append(row.build(layout, f"{CELL}_sense", "nfet", sense.width, sense.length,
+                           [stack_segment("cmfb", "cmfb", "vss", sense)], "vss"))
     return found
 
 
@@ -93,7 +92,7 @@ def mirror(layout):
     unit = SIZING.punit
     names = {"d": ("pbias", "pbias"), "t": ("tail", "pbias"), "r": ("vref", "pbias")}
     per_row = SIZING.tail // 4
-    if SIZING.bias != 4 or SIZING.tail % 4 or SIZING.reference != 2 or SIZING.diode + SIZING.source != 4:
+    if SIZING.bias != 4 or SIZING.tail % 4 or SIZING.reference != 2:
         raise ValueError("the mirror rows do not hold the pmos units of the sizing")
     pattern = ["t"] * (per_row // 2) + ["d"] + ["t"] * (per_row // 2)
     rows = []

@@ -32,8 +32,9 @@ class Sizing:
     degeneration: Size
     load: Size
     fixed: int
+    load_diode: Size
     control: Size
-    sense: int
+    sense: Size
     cmfb_pair: Size
     common: Size
     cint: dict
@@ -85,10 +86,10 @@ def devices(sizing, capacitors=True):
     found += units("MLN", "n", "vintn", "vbl", "vss", sizing.load, sizing.fixed)
     found += units("MCP", "n", "vintp", "cmfb", "vss", sizing.control, 1)
     found += units("MCN", "n", "vintn", "cmfb", "vss", sizing.control, 1)
-    found += units("MLD", "n", "vbl", "vbl", "vss", sizing.load, sizing.diode)
+    found += units("MLD", "n", "vbl", "vbl", "vss", sizing.load_diode, 1)
     # the reference device sits in a well of its own, tied to its source, so that vref does not move with vdd
     found += [sized("MREF", "p", "vss", "vss", "vref", "vref", sizing.vref)]
-    found += units("MZ", "n", "cmfb", "cmfb", "vss", sizing.control, sizing.sense)
+    found += units("MZ", "n", "cmfb", "cmfb", "vss", sizing.sense, 1)
 
     # a rise of the output common mode steers the tails away from cmfb, so its diode current rises
     found += [
@@ -113,17 +114,18 @@ INTEGRATOR = Sizing(
     tail=16,
     reference=2,
     vref=Size(1.7, 10.0),
-    diode=1,
+    diode=3,
     source=3,
     cmfb_tail=1,
     pair=Size(80.0, 1.0, 8),
     degeneration=Size(8.0, 13.0, series=4),
-    load=Size(1.0, 20.0, series=10),
-    fixed=7,
+    load=Size(6.6, 20.0, series=10),
+    fixed=1,
+    load_diode=Size(3.0, 20.0, series=10),
     control=Size(0.5, 20.0, series=5),
-    sense=2,
+    sense=Size(1.0, 20.0, series=5),
     cmfb_pair=Size(4.0, 20.0),
-    common=Size(80.0, 8.0, 8),
+    common=Size(80.0, 8.0, 5),
     cint={"a": ("vintp", "vintn", 12), "b": ("vintn", "vintp", 12)},
     cint_side=28.7,
     cint_grid=(5, 5),
