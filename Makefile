@@ -67,6 +67,7 @@ NEAR_SLOW ?= 14
 NEAR_FAST ?= 27
 characterise:
 	-signoff sim $(CHARACTERISE) hand --schematic --samples 0 --out build/characterise/hand
+	-signoff sim $(CHARACTERISE) trip --schematic --samples 0 --corner tt --out build/characterise/trip
 	-signoff sim $(CHARACTERISE) trim --samples 0 --corner tt,slow,fast --at table=1 --out build/characterise/nominal
 	-$(PYTHON) benches/trim/datasheet.py build/characterise/nominal/spec/trim build/characterise/comparator_h.csv \
 	  "the whole trim tables of make characterise (build/characterise/nominal) on commit $$(git rev-parse --short HEAD)"

@@ -16,8 +16,12 @@ settling and 6 measured limit cycles at two trim codes, and a fixed yardstick
 deck of kit devices before and after the loops, all on one core. A cost is the
 transient CPU time of a measured cycle divided by that of the yardstick. The
 time points are counts and repeat exactly; the CPU times do not, because these
-machines are shared. In the runs below the yardstick took 3.3 to 6.8 s, and
-the same deck gave a cost within about 15% in two runs of the same cells.
+machines are shared. In the runs below the yardstick took 2.0 to 6.8 s, and
+the same deck gave a cost within about 15% in two runs of the same cells
+under the same load. The cost itself rises with the load of the machine: the
+cells of commit 3aefeb9 cost 1.30 yardstick runs a nominal cycle when the
+yardstick took 3.3 to 6.8 s, and 0.93 when it took 2.0 s. Costs are
+therefore compared only between runs made under the same load.
 
 A cycle at a code of period T costs
 
@@ -28,8 +32,8 @@ points_us = 53.6 on the redrawn comparator (run ``make cost`` on commit
 1299f38), so a cycle at code 96 (12.7 us) takes 2.2 times the points of one at
 the nominal code 19 (4.1 us).
 
-Before and after the comparator redraw
---------------------------------------
+Before and after the redraws
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -47,21 +51,38 @@ Before and after the comparator redraw
      - 377
      - 2.03 and 1.73 (two runs)
      - 919, 4.50 and 4.87
-     - ``make cost`` on a copy of abd1f70, twice
+     - ``make cost`` on a copy of abd1f70, twice, loaded machine
    * - redrawn comparator (1299f38)
      - 199 + 261
      - 19, 244.7
      - 372
      - 1.30
      - 831, 2.47
-     - ``make cost`` on 1299f38
+     - ``make cost`` on 1299f38, loaded machine
+   * - the same cells (3aefeb9)
+     - 199 + 261
+     - 19, 244.7
+     - 372
+     - 0.93
+     - 831, 1.73
+     - ``make cost`` on a copy of 3aefeb9, yardstick 2.04 s
+   * - integrator loads in wide stacks (59cf143)
+     - 199 + 132
+     - 19, 245.6
+     - 370
+     - 0.58 and 0.60 (two runs)
+     - 828, 1.05 and 1.03
+     - ``make cost`` on 59cf143, twice, yardstick 2.03 and 2.05 s
 
-The redraw takes the loop from 781 to 460 MOSFETs and the cost of a nominal
-cycle from 1.73 to 2.03 down to 1.30 yardstick runs, a factor of 1.3 to 1.6.
-The points a cycle do not change, because they are set by the maximum step
-and the edges. The cost falls less than the device count because the
-integrator's MIM arrays, the time-step control and the matrix solution do not
-shrink with the comparator.
+The comparator redraw takes the loop from 781 to 460 MOSFETs and the cost of a
+nominal cycle from 1.73 to 2.03 down to 1.30 yardstick runs, a factor of 1.3
+to 1.6. The integrator's loads in wide stacks take it on to 331 MOSFETs and
+the cost down by a further 1.53 to 1.59 under the same load. The points a
+cycle do not change, because they are set by the maximum step and the edges.
+The integrator's change gains more than its device count (1.39 times). The
+removed load stacks held about 110 inner nodes, each an unknown of the
+matrix, while most fingers removed from the comparator sat in parallel on
+shared nodes. The two effects were not measured apart.
 
 Convergence of the loop
 -----------------------
@@ -187,10 +208,15 @@ full calibrations at the nominal corners include the long top codes.
      - 1.04
      - 5.2
      - 2.6
-   * - and the integrator at 160 MOSFETs, cost taken as the device count (0.78)
-     - 0.81
-     - 4.1
-     - 2.0
+   * - and the integrator's loads in wide stacks (0.64)
+     - 0.67
+     - 3.4
+     - 1.7
+
+The last row takes the integrator's factor from the runs on a quiet machine
+and the earlier rows from a loaded one. With every figure from the quiet runs
+(0.59 yardstick runs a cycle, 0.47 with the 100 ns step, and a yardstick of
+2.04 s), the 5,312 cycles take 1.4 core-hours.
 
 The fixed costs are small beside these. Loading the models and finding the
 operating point took about 2 s of the 46 s of the code 19 run, so 141 runs of
@@ -200,7 +226,9 @@ of ``signoff run signoff/asdm.toml``, with both cells' benches and 120 mismatch
 samples of the supply current, took 143 s on eight cores on commit 1299f38.
 
 Two cores have about 1.5 core-hours for simulation in 60 minutes, so the
-estimate with every lever measured so far is still about 2.7 times too large.
+estimate with every lever measured so far is 2.2 times too large at the
+yardstick of the earlier estimate, and just inside the limit on a quiet
+machine of today.
 The levers that are left are the count of cycles of the sndr, supply, startup
 and overload runs, which dominate once the calibration is cut, and the
 tolerances of each bench from its own convergence run.

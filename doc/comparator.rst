@@ -538,38 +538,81 @@ schematic at tt) gives A = 4.028 from a DC sweep of +-1 mV and uCox =
 113.2 uA/V2 from the slope of sqrt(Id) against Vgs of one 2.5/0.5 um input
 finger at 6.125 uA with its source at 0.5 V (the stage's tail node sits at
 0.53 V). With I_tail = 24.5 uA and (W/L)q = 10, the first factor is 0.294 V.
-delta is the cc fingers over the dc fingers, counting a ladder by the current
-share of the table above.
+
+The drawn delta is the cc fingers over the dc fingers, counting a ladder by the
+current share of the table above. The measured delta is taken from drain
+currents at the trip point. With the input rising, side a is loadp, whose pair
+device takes the rising input. Just before the upper trip point the cc fingers
+of side a and the dc device of side b share their gate (loadn), and the
+measured delta is the current of the cc fingers of side a (fixed and enabled
+trim) over that of the dc device of side b. The bench ``trip`` of
+benches/trim/characterise.toml (``make characterise``, build/characterise/trip,
+schematic at tt) crosses the upper trip point as the trim bench does, holds the
+input 5 uV inside it and reads the currents at that operating point. I1 / I2 is
+the ratio of the stage's pair currents there. The bench h is that of the whole
+trim tables on the extracted layout (the h table above). The schematic's own
+trip points in the same run give h within 0.4% of it at all four codes.
 
 .. list-table::
    :header-rows: 1
 
    * - code
      - delta, drawn
-     - h_s, square law (mV)
-     - h = h_s / A (mV)
+     - h, square law with drawn delta (mV)
+     - delta, from currents
+     - I1 / I2
+     - h, second model (mV)
      - h, trim bench at tt (mV)
-     - ratio
+     - ratio, second model to bench
    * - 0
      - 1.167
-     - 11.3
      - 2.81
+     - 1.121
+     - 1.059
+     - 2.08
      - 0.330
-     - 0.12
+     - 6.31
    * - 19
-     - 1.567
-     - 32.9
-     - 8.17
+     - 1.568
+     - 8.18
+     - 1.455
+     - 1.401
+     - 6.83
      - 4.899
-     - 0.60
+     - 1.39
+   * - 64
+     - 2.500
+     - 16.45
+     - 2.278
+     - 2.194
+     - 14.82
+     - 12.84
+     - 1.155
+   * - 255
+     - 7.153
+     - 33.29
+     - 6.309
+     - 6.053
+     - 31.44
+     - 30.00
+     - 1.048
 
-The expression gives 1.7 to 8 times the measured hysteresis, the same pattern
-as on the previous layouts. At the trip point the cc device of the off side
-leaves the triode region while the dc device of the other side sits at
-Vsd = Vsg, and the output conductance of the loads takes a few percent off
-delta, which near delta = 1 is most of delta - 1. The check would catch a
-preamplifier gain of 2 or 8 at code 19 only. A second model, with delta taken
-from the drain currents at the trip point, is open.
+The second model exceeds the measured h by a nearly fixed 1.5 to 2.0 mV at the
+input (7 to 8 mV at the stage input), so it holds within 15% only at code 255.
+The expression leaves out the output conductance of the stage's input pair.
+At the trip point the pair's drains lie 0.11 to 0.27 V apart, and the square
+law of the measured I1 / I2 asks for 2.9 to 5.4 mV more stage input than the
+preamplifier delivers (4.24 against 1.31 mV at code 0). This is two thirds of
+the excess from code 19 up and 40% at code 0. The rest comes from the loads.
+Near the fold the dc device of side a and the cc fingers of side b still carry
+15% and 20% of the pair currents at code 0 (under 5% from code 64 up), so the
+latch trips with I1 / I2 below the measured delta. The preamplifier's gain at
+the trip point falls only from 4.028 to 3.976 at code 255. Note that the
+expression is the square law of the pair only near delta = 1. The square law
+gives sqrt(2 I_tail / (uCox (W/L)q)) (sqrt(delta) - 1) / sqrt(1 + delta), which
+is 2% lower at delta = 2.3 and 8% lower at delta = 6.3. With the drawn delta
+the check would catch a preamplifier gain of 2 or 8 at code 19 only. With the
+measured delta it fails for a doubled gain at code 255.
 
 Corners outside the specification's table
 -----------------------------------------
@@ -657,6 +700,8 @@ Open items
      - 0.33 mV (0.24 mV at tt, where the row holds). Half a step is 3.3% of
        5 mV.
    * - second hand model of h
-     - open
+     - within 15% of the trim bench at code 255 only (ratios 6.31, 1.39,
+       1.155 and 1.048 at codes 0, 19, 64 and 255), because the expression
+       leaves out the output conductance of the stage's input pair
    * - current at the crossing corners
      - 36.3 and 37.9 uA at ss and cold and at fs, against the 34 uA budget

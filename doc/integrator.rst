@@ -17,15 +17,25 @@ reach the differential output.
 
 The loads are nmos current sources of 2 uA per side at an overdrive of about
 1.1 V, so their transconductance, and with it their current noise, is low.
-Each load is a fixed part of seven units and a controlled part of one unit.
-The fixed part takes its gate from a diode of the same unit. The controlled
-part takes its gate from the common-mode feedback, which needs to supply only
-the difference between the tail and the fixed loads. A load unit is two
-1/100 um devices in series, because the kit's models end at 100 um.
+Each load is a fixed part of seven units of current and a controlled part of
+one unit. The fixed part is one stack of 6.6/200 um a side and takes its gate
+from a diode stack of 3/200 um that carries three units. The controlled part
+takes its gate from the common-mode feedback, which needs to supply only the
+difference between the tail and the fixed loads.
+
+The ratio of the fixed load to its diode is set by width, not by equal units,
+to keep the device count low. A wide stack carries more current per um than a
+narrow one, and the excess moves with process and temperature: between 1 and
+6.2 um it is 13% to 24% over the seven corners of the plan, between 3 and
+7 um 2.5% to 3.5%. The diode is therefore 3 um wide, and the fixed load is
+drawn at 6.6 um instead of 7 so that the controlled loads sit near the middle
+of their range. The CMFB absorbs the rest, because its range is about half a
+unit either way.
 
 The common-mode feedback compares vintp and vintn with vref in two nmos
 pairs. The vref halves of both pairs draw their current from the CMFB node,
-which a pmos source feeds and an nmos diode of two control units holds. When
+which a pmos source feeds and an nmos diode of twice the controlled load's
+width holds. When
 the output common mode rises, the pairs take less from that node, its
 voltage rises and the controlled loads sink more. vref is the source of a
 pmos diode in a well of its own, at the current density where its voltage is
@@ -80,13 +90,16 @@ length of 20.2 um, so every longer device is a stack of fingers in series.
      - 8/52 um as four 8/13 um in series, gate at vss
      - 2 uA each
    * - fixed loads MLP, MLN
-     - 7 units each, a unit 1/200 um as ten 1/20 um in series
+     - 6.6/200 um as ten 6.6/20 um in series
      - 1.75 uA each
+   * - fixed-load diode MLD
+     - 3/200 um as ten 3/20 um in series
+     - 0.75 uA
    * - controlled loads MCP, MCN
      - 0.5/100 um as five 0.5/20 um in series
      - 0.25 uA each at balance
    * - CMFB diode MZ
-     - two of the controlled load's size
+     - 1/100 um as five 1/20 um in series
      - 0.5 uA at balance
    * - CMFB pairs MA1, MA2, MB1, MB2
      - 4/20 um
@@ -95,8 +108,8 @@ length of 20.2 um, so every longer device is a stack of fingers in series.
      - pmos diode 1.7/10 um, body on its source
      - 0.5 uA
    * - output capacitors MKP, MKN
-     - nmos, 8 fingers of 10/8 um, 1.83 pF at 1.4 V (tt, ac run of one
-       device)
+     - nmos, 5 fingers of 16/8 um, 80/8 um in all (1.83 pF at 1.4 V, tt,
+       from an ac run of the earlier 8 fingers of 10/8 um)
      - none
    * - mirror units
      - nmos and pmos 2/8 um
@@ -109,14 +122,16 @@ Gm1 is set by the degeneration, and a triode device follows mobility and
 threshold, so Gm1 and the full scale I_fb / Gm1 move with the corner
 (design review R8). The tail is 4 uA, not the 3 uA of the plan's budget,
 because at 3 uA the third harmonic at the fast corner, where Gm1 is highest,
-came within 1 dB of its row for a Gm1 of 1.4 uS at tt. The cell draws 7.75 uA
+came within 1 dB of its row for a Gm1 of 1.4 uS at tt. The cell draws 8.29 uA
 from vdd with the 1 uA reference, against about 5 uA that the plan's budget
-gives the integrator and its share of the bias mirrors.
+gives the integrator and its share of the bias mirrors. 0.5 uA of it is the
+wider fixed-load diode, which replaced seven equal units a side to cut the
+cell from 251 to 120 MOSFETs in the schematic (132 extracted, 261 before).
 
 The offset is set by the loads and the degeneration, in about equal parts.
 Both were made larger until the worst of 40 samples of the schematic fell to
 about 70% of the row (fixed loads of 1400 um2 a side, degeneration of 416 um2
-each).
+each). The wide fixed loads have 1320 um2 a side.
 
 Layout
 ------
@@ -136,10 +151,9 @@ the spines next to it.
        ABBA order between dummies, and the two CMFB tails
    * - cmfb (nfet)
      - the CMFB pairs, and the output capacitors
-   * - loads0 to loads5 (nfet)
-     - one fixed load a row in the order P N N P P N N D P N P P N P N, so
-       that both sides have their centroid on the diode's row, then the
-       controlled loads and the CMFB diode, three rows a ring
+   * - loads0 and loads1 (nfet)
+     - the fixed loads a row each with their diode between them, then the
+       controlled loads and the CMFB diode
    * - mirror (pfet)
      - the pmos units in two rows of t t d t t between dummies and a row of
        the vref, vbl and cmfb legs
@@ -159,7 +173,7 @@ vintn, most of it from Magic counting met4 over met3 under each top plate
 Results
 -------
 
-The figures come from ``signoff run signoff/asdm.toml`` on commit 9613374,
+The figures come from ``signoff run signoff/asdm.toml`` on commit 59cf143,
 on the extracted layout. The outputs are shorted differentially by a 0 V
 source, so the benches measure the current that the cell delivers into the
 integrating nodes (benches/integrator/README.md gives every definition).
@@ -174,8 +188,8 @@ integrating nodes (benches/integrator/README.md gives every definition).
      - fast
      - row
    * - Gm1 (uS)
-     - 1.451
-     - 1.011
+     - 1.452
+     - 1.012
      - 2.007
      - report, 1.33 to 2.0 stretch
    * - full scale I_fb / Gm1 (mV)
@@ -194,39 +208,39 @@ integrating nodes (benches/integrator/README.md gives every definition).
      - -75.0
      -
    * - current noise, 10 Hz to 10 kHz (pA rms)
-     - 25.15
-     - 25.12
      - 25.35
+     - 25.29
+     - 25.57
      - at most 34
    * - of which the loads (pA rms)
-     - 16.34
-     - 16.20
-     - 16.36
+     - 16.64
+     - 16.46
+     - 16.70
      -
    * - CMFB phase margin (degrees)
-     - 83.9
-     - 87.0
-     - 85.1
+     - 76.1
+     - 79.1
+     - 75.5
      - at least 60
    * - CMFB unity-gain frequency (kHz)
-     - 49.4
-     - 37.6
-     - 58.3
+     - 56.7
+     - 40.7
+     - 73.6
      -
    * - CMFB loop gain at DC (dB)
-     - 48.5
-     - 32.2
-     - 53.7
+     - 51.6
+     - 34.8
+     - 57.8
      -
    * - output common mode (V)
-     - 1.378
-     - 1.349
-     - 1.381
+     - 1.406
+     - 1.371
+     - 1.411
      - 1.3 to 1.5
    * - supply current with ibias (uA)
-     - 7.74
-     - 7.75
-     - 7.75
+     - 8.29
+     - 8.28
+     - 8.33
      -
    * - tail source-drain voltage (V)
      - 0.811
@@ -234,14 +248,15 @@ integrating nodes (benches/integrator/README.md gives every definition).
      - 1.075
      -
    * - input pair source-drain voltage (V)
-     - 0.712
-     - 0.562
-     - 0.836
+     - 0.684
+     - 0.540
+     - 0.806
      -
 
-Over 40 mismatch samples at tt the input offset lies between -4.29 and
-+5.04 mV, with a mean of 0.22 mV and a sigma of 2.27 mV (row: every sample
-within 7.5 mV).
+Over 40 mismatch samples at tt the input offset lies between -2.47 and
++3.60 mV, with a mean of 0.51 mV and a sigma of 1.64 mV (row: every sample
+within 7.5 mV). The samples are not those of the earlier loads, because
+ngspice draws mismatch in instance order and the device list changed.
 
 Second methods
 --------------
@@ -253,9 +268,10 @@ fitted to a DC sweep and driven with the same sine. The two agree within
 
 The noise of the loads is compared with 4kT (2/3) gm of the load devices,
 read from the operating point of the schematic at tt
-(``make characterise-integrator``). The .noise run gives 15.21 pA for the
-loads' thermal part and the hand figure is 13.86 pA (gm 6.96 uS in all), a
-ratio of 1.097, or an effective gamma of 0.80 in the kit's model.
+(``make characterise-integrator`` on commit 59cf143). The .noise run gives
+15.43 pA for the loads' thermal part and the hand figure is 13.99 pA (gm
+7.09 uS in all), a ratio of 1.103, or an effective gamma of 0.81 in the kit's
+model.
 
 The loop gain of the common-mode loop is found by double injection at the
 gates of the controlled loads, which cmfb.py cuts in a copy of the netlist.
@@ -285,7 +301,7 @@ the crossings of the plan, outside CI.
      - 1.442
      - 1.461
      - 1.440
-     - 1.463
+     - 1.464
    * - third harmonic (dBc)
      - -74.3
      - -83.9
@@ -294,48 +310,52 @@ the crossings of the plan, outside CI.
      - -79.4
      - -79.2
    * - noise (pA rms)
-     - 25.06
-     - 25.51
-     - 25.13
-     - 25.17
-     - 24.95
-     - 25.35
+     - 25.40
+     - 25.52
+     - 25.33
+     - 25.36
+     - 25.22
+     - 25.48
    * - CMFB phase margin (degrees)
-     - 82.3
-     - 90.6
-     - 83.9
-     - 84.6
-     - 82.8
-     - 85.0
+     - 75.9
+     - 80.3
+     - 75.7
+     - 76.8
+     - 76.4
+     - 75.9
    * - output common mode (V)
-     - 1.477
-     - 1.252
-     - 1.454
-     - 1.302
-     - 1.426
-     - 1.331
+     - 1.496
+     - 1.290
+     - 1.483
+     - 1.328
+     - 1.448
+     - 1.364
    * - tail source-drain voltage (V)
-     - 0.526
+     - 0.525
      - 0.641
-     - 0.739
+     - 0.738
      - 0.884
-     - 0.773
+     - 0.772
      - 0.850
    * - input pair source-drain voltage (V)
-     - 0.701
-     - 0.585
-     - 0.708
-     - 0.716
-     - 0.701
-     - 0.722
+     - 0.681
+     - 0.548
+     - 0.679
+     - 0.689
+     - 0.679
+     - 0.689
 
-At ff, 3.0 V and 125 C the output common mode is 1.252 V, under the 1.3 V of
-its row, and the study:crossings row of signoff/pending names it. The
-reference diode holds 1.37 to 1.40 V at the three corners of the
-specification because process and temperature move it in opposite directions
-there, while at this crossing both lower it. The loads stay in saturation there, so the integrator keeps
-working. At ss, 3.0 V and -40 C, where the plan expected the least headroom,
-the tail keeps 0.53 V and the input pair 0.70 V.
+The figures come from the run on commit 59cf143. At ff, 3.0 V and 125 C the
+output common mode is 1.290 V, under the 1.3 V of its row, and the
+study:crossings row of signoff/pending names it. The reference diode holds
+1.37 to 1.40 V at the three corners of the specification because process and
+temperature move it in opposite directions there, while at this crossing both
+lower it. The loads stay in saturation there, so the integrator keeps working.
+With seven equal load units a side the same crossing gave 1.252 V. The fixed
+load's width sets where the common mode sits between this crossing and
+ss, 3.0 V, -40 C (1.496 V), and 6.6 um puts the corners of the specification
+at 1.37 to 1.41 V. At ss, 3.0 V and -40 C, where the plan expected the least
+headroom, the tail keeps 0.53 V and the input pair 0.68 V.
 
 Not run
 -------

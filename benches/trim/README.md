@@ -197,3 +197,58 @@ cross-coupled stage, and uCox of one finger of that stage's input pair from the
 slope of sqrt(Id) against Vgs of a 2.5/0.5 um finger at 6.125 uA, half of the
 half tail as drawn, with its
 source at 0.5 V.
+
+The bench `trip` of `characterise.toml` runs `trip.py` at tt on the schematic
+and checks the square-law expression of h against the trim bench with delta
+taken from drain currents at the trip point. It crosses both trip points of
+codes 0, 19, 64 and 255 through the four passes of the trim bench, on the
+netlist that signoff gives, and runs `hand.sp` on the same netlist for the
+preamplifier gain A and uCox. It then writes `flat.spice`, the flat subcircuit
+of `lavtrimcells.cells.comparator_devices` with the same devices, whose device
+names do not depend on the schematic's sheets.
+
+On that netlist the input approaches the upper trip point of each code from
+-100 mV, covers the last millivolt at 0.1 mV/us and is held for 40 us at 5 uV
+inside the fine crossing. The fine crossing lies a few microvolts beyond the
+static trip point, and in a study run a hold 2.5 uV inside it flipped the latch
+at all four codes while one 5 uV inside did not. A hold that flips is made
+again from twice the margin, and the bench fails after four. The held voltages
+of every node seed an operating point at the same input, and the bench fails
+when the output has flipped there or a load node lies more than 1 mV from the
+hold. A dc sweep cannot stand in for the hold.
+With signoff's ngbehavior=hsa, Newton fails at every sweep point of this cell,
+and the gmin stepping that follows lands on either branch (at code 0 it lost
+the branch 0.59 mV before the trip point).
+
+Side a is loadp, whose pair device M1 takes the rising input. Before the upper
+trip the cc fingers of side a and the dc device of side b share their gate
+(loadn). The cc current of a side sums the fixed fingers and the fingers of the
+set bits next to the load node, and delta is the cc current of side a over the
+dc current of side b. The model is the expression with this delta, the drawn
+tail (24.5 uA), (W/L)q = 10 and the measured A and uCox, and
+`lavtrimcells.measure.hand` computes it from the printed lines. The square law
+with the drawn delta counts a ladder by its current share at the corner (the
+ladder table of the datasheet Hysteresis comparator, at tt, slow and fast
+only), and the bench h is read from doc/comparator_h.csv for the corner.
+
+| figure | meaning |
+|---|---|
+| preamp_gain, latch_tail_v, ucox_ua_v2 | the figures of `hand.sp` |
+| upper_codeN_mv, lower_codeN_mv, h_codeN_mv | trip points and h of code N on the schematic |
+| held_codeN_mv | input of the operating point |
+| cross_a_codeN_ua, diode_b_codeN_ua | cc current of side a and dc current of side b |
+| diode_a_codeN_ua, cross_b_codeN_ua | dc current of side a and cc current of side b |
+| pair_a_codeN_ua, pair_b_codeN_ua | I1 and I2 of the stage's input pair |
+| stage_input_codeN_mv, trip_gain_codeN | prep - pren, and that over the held input |
+| loadp_codeN_v, loadn_codeN_v, tail_codeN_v | load nodes and tail node |
+| delta_codeN, pair_ratio_codeN | measured delta, and I1 / I2 |
+| h_model_codeN_mv, h_pair_codeN_mv | the expression with the measured delta, and with I1 / I2 |
+| delta_drawn_codeN, h_drawn_codeN_mv | drawn delta and its square-law h |
+| h_bench_codeN_mv | h of the trim bench from doc/comparator_h.csv |
+| model_ratio_codeN, drawn_ratio_codeN | h_model and h_drawn over h_bench |
+
+The model must give h_bench within 15%, which `tests/test_hand.py` checks on
+the printed output of one run (tests/cases/hand/trip_tt.txt). On the schematic
+at tt the bench took 38 s. Held 100 uV instead of 5 uV inside the trip point,
+the model's ratio to the bench fell from 6.31 to 5.55 at code 0, 1.395 to 1.357
+at code 19, 1.155 to 1.141 at code 64 and 1.048 to 1.042 at code 255.
