@@ -221,9 +221,11 @@ requirement was eased.
        target, the calibration inside one transient, tolerances from
        convergence runs, the full trim table out of CI.
      - the cost bench and doc/budget.rst: the redrawn comparator has 199
-       extracted MOSFETs and the nominal cycle 1.30 yardstick runs against
-       1.73 to 2.03; the estimate is 6.5 core-hours, 4.1 with the levers
-       measured so far. study:ci_time stays pending.
+       extracted MOSFETs and the integrator 132 (261 before); under one load
+       the nominal cycle costs 0.58 to 0.60 yardstick runs against 0.93 for
+       the cells before the integrator's change. The estimate is 3.4
+       core-hours at the earlier yardstick, 1.4 with every cost from a quiet
+       machine. study:ci_time stays pending.
    * - R21
      - With one seed the comparator gives another mismatch sample inside the
        loop than alone, because ngspice draws mismatch in instance order.
@@ -246,23 +248,29 @@ requirement was eased.
      - The integrator's common mode is 1.252 V at ff, 3.0 V, 125 C.
      - erodes integrator_cm at a crossing
      - The whole modulator's crossing run decides.
-     - open, study:crossings
+     - open, study:crossings; with the wide load stacks the crossing gives
+       1.290 V
    * - R25
      - The square-law check of h gives 1.6 to 6 times the bench's h.
      - weak hand check
      - A second model with delta from the drain currents at the trip point.
-     - open (schematics issue); on the redraw the square law gives 1.7 to 8
-       times
+     - tests/test_hand.py and the trip bench of ``make characterise``: the
+       second model meets 15% at code 255 only (1.048); codes 0, 19 and 64
+       give 6.31, 1.39 and 1.155 and are listed misses, because the
+       expression leaves out the output conductance of the stage's input
+       pair. The case with the gain doubled fails.
    * - R26
      - The integrator draws 7.75 uA against 4 uA planned.
      - budget
      - The supply table carries the drawn figures.
-     - open (supply row of the modulator)
+     - open (supply row of the modulator); the wide load stacks take the
+       integrator to 8.29 uA, because their diode carries three units
    * - R27
      - The named levers give about 3 times, not 10.
      - blocks the 60-minute limit
      - Each lever measured for each CI item; a device target for every cell.
-     - doc/budget.rst: devices 1.3 to 1.6 times, a 100 ns step 1.25 times
+     - doc/budget.rst: the comparator's devices 1.3 to 1.6 times, the
+       integrator's load stacks 1.53 to 1.59 times, a 100 ns step 1.25 times
        (the only setting that meets the convergence limits), reltol 1e-4
        fails them
    * - R28
