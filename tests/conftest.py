@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -37,6 +38,15 @@ def run_with_standin(folder, bench, standin):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def fake_ngspice(folder, script):
+    """A PATH whose ngspice is a shell script, for drivers that must fail on what ngspice gives."""
+    folder.mkdir(exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return str(folder) + os.pathsep + os.environ["PATH"]
 
 
 def primitives_limit(figure):

@@ -7,6 +7,7 @@ import pytest
 from lavtrimcells.cells.comparator_devices import COMPARATOR, devices
 from lavtrimcells.measure import hand
 from lavtrimcells.measure.trim import MeasureError
+from conftest import fake_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "hand"
@@ -200,14 +201,6 @@ def test_drawn_delta_of_the_driver_uses_the_tt_shares():
     assert bench.drawn(19, "tt") == pytest.approx(9.41 / 6)
     with pytest.raises(bench.BenchError, match="ss_cold"):
         bench.drawn(19, "ss_cold")
-
-
-def fake_ngspice(folder, script):
-    folder.mkdir(exist_ok=True)
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return str(folder) + os.pathsep + os.environ["PATH"]
 
 
 def test_driver_without_its_settings_fails(capsys, environment):

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import fake_ngspice
+
 from lavtrimcells.measure import ngspice
 from lavtrimcells.measure.trim import (
     MeasureError,
@@ -369,14 +371,6 @@ def test_timestep_too_small_is_an_error():
 
 
 # the bench driver
-
-def fake_ngspice(folder, script):
-    folder.mkdir(exist_ok=True)
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(0o755)
-    return str(folder) + os.pathsep + os.environ["PATH"]
-
 
 def run_bench(capsys, environment):
     code = load_bench().main(environment)
