@@ -23,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
 	test -s $@
 
+# the sheets of the blocks that the top sheets instantiate
+build/xschem/asdm_comparator.spice: $(wildcard xschem/asdm_comparator_*.sch xschem/asdm_comparator_*.sym)
+build/xschem/asdm_integrator.spice: $(wildcard xschem/asdm_integrator_*.sch xschem/asdm_integrator_*.sym)
+
+# every sheet of the two cells as an SVG in doc/figures, committed with this target as its generator
+.PHONY: figures
+figures:
+	mkdir -p doc/figures $(HOME)/.xschem
+	$(PYTHON) -m lavtrimcells.schematic figures $(XSCHEMRC) xschem doc/figures $(SCHEMATICS)
+
 # the MIM test cells hold no transistor, so the guard-ring check has nothing to judge in them
 checks:
 	set -e; ls build/gds/*.gds >/dev/null; for gds in build/gds/*.gds; do \
@@ -84,7 +94,7 @@ characterise:
 INTEGRATOR_CHARACTERISE = benches/integrator/characterise.toml
 .PHONY: characterise-integrator
 characterise-integrator: netlists
-	-signoff sim $(INTEGRATOR_CHARACTERISE) integrator offset noise cmfb --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/integrator_crossings
+	-signoff sim $(INTEGRATOR_CHARACTERISE) integrator headroom offset noise cmfb --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/integrator_crossings
 	-signoff sim $(INTEGRATOR_CHARACTERISE) noise_hand --schematic --corner tt --out build/characterise/integrator_hand
 
 # the cost of a limit cycle of the extracted loop against the yardstick deck, outside CI, after make build

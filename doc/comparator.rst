@@ -88,14 +88,51 @@ Devices
 -------
 
 Every device is a thick-oxide ``g5v0d10v5`` transistor. W is the total over
-the fingers, and the finger width is W / nf. The schematic
-xschem/asdm_comparator.sch holds each finger as a device of its own with
-shared diffusions, as the extraction of the layout does, because the kit's ss
-and ff models give a multi-finger device more current per finger than single
-fingers. It is generated with its symbol by ``python3 -m
-lavtrimcells.cells.comparator_devices``, whose sizes the layout reads as well.
-The schematic holds 195 devices and the extracted layout 199, the four more
-being the end dummies of the two load rows.
+the fingers, and the finger width is W / nf. The schematic holds each finger
+as a device of its own with shared diffusions, as the extraction of the layout
+does, because the kit's ss and ff models give a multi-finger device more
+current per finger than single fingers. A device of several fingers is drawn
+as one instance array, such as MC1[6:0]. The schematic holds 195 devices and
+the extracted layout 199, the four more being the end dummies of the two load
+rows.
+
+The schematic is a top sheet of five blocks, each with its own sheet and
+symbol: bias (the ibias mirror and both tails), preamplifier, cross (the
+cross-coupled stage: pair, dc and the fixed cc fingers), trim (for each bit the
+inverter, the pull-up and pass switches and the finger groups of both sides)
+and output (the mirror stage and the inverters). All of them are written by
+``python3 -m lavtrimcells.cells.comparator_devices``, whose sizes the layout
+reads as well, and the generator is named in each sheet's title. A test
+netlists the sheets with xschem and compares the flattened device list, names
+aside, with the generator's, and LVS compares the layout with that netlist.
+The figures are exported from the sheets by ``make figures``.
+
+.. figure:: figures/asdm_comparator.svg
+
+   Top sheet: the preamplifier drives the cross-coupled stage, the trim bank
+   loads its load nodes, and the output stage gives outp and outn.
+
+.. figure:: figures/asdm_comparator_bias.svg
+
+   Bias: the ibias mirror and the tail legs of the preamplifier and the stage.
+
+.. figure:: figures/asdm_comparator_preamplifier.svg
+
+   Preamplifier: the nmos input pair with its diode-connected loads.
+
+.. figure:: figures/asdm_comparator_cross.svg
+
+   Cross-coupled stage: the input pair and, on each load node, dc and the
+   fixed cc fingers.
+
+.. figure:: figures/asdm_comparator_trim.svg
+
+   Trim bank: eight bits, each an inverter, a pull-up and a pass switch for
+   each side and its cc finger groups or ladders.
+
+.. figure:: figures/asdm_comparator_output.svg
+
+   Output stage: the pmos stage, its nmos mirror and the inverters.
 
 .. list-table::
    :header-rows: 1

@@ -237,7 +237,12 @@ requirement was eased.
        labels on one sheet.
      - readability
      - Hierarchical sheets with instance arrays and wires.
-     - open (schematics issue); the redraw has 195 devices
+     - the schematic sheets of asdm_comparator (bias, preamplifier, cross,
+       trim, output) and asdm_integrator (bias, input, loads, cmfb,
+       reference, capacitor), with instance arrays and wires, their figures
+       in doc/comparator.rst and doc/integrator.rst, and
+       tests/test_schematic_sheets.py, which compares the flattened netlist
+       with the generator's device list; LVS of both cells on that netlist
    * - R23
      - The extracted C_int is about 42 pF where 40 pF is drawn.
      - erodes h_trimmed

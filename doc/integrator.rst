@@ -128,6 +128,54 @@ gives the integrator and its share of the bias mirrors. 0.5 uA of it is the
 wider fixed-load diode, which replaced seven equal units a side to cut the
 cell from 251 to 120 MOSFETs in the schematic (132 extracted, 261 before).
 
+The schematic is a top sheet of six blocks, each with its own sheet and
+symbol: bias (the mirror from ibias and its current legs), input (the input
+pair with its degeneration stacks), loads (the fixed and controlled load
+stacks and the fixed load's diode), cmfb (the sensing and reference pairs,
+their diode and the output gate capacitors), reference (the reference diode)
+and capacitor (C_int). They are written by ``python3 -m
+lavtrimcells.cells.integrator_devices``, whose sizes the layout reads, and the
+generator is named in each sheet's title. A stack of equal devices is one
+instance array, its inner nodes a bus label such as ``mlp_0[9:1]``. A test
+netlists the sheets with xschem and compares the flattened device list, names
+aside, with the generator's, and LVS compares the layout with that netlist.
+The figures are exported from the sheets by ``make figures``.
+
+.. figure:: figures/asdm_integrator.svg
+
+   Top sheet: the input pair drives vintp and vintn, where the loads, the
+   common-mode feedback and C_int sit; the bias currents run on tracks below
+   the blocks.
+
+.. figure:: figures/asdm_integrator_bias.svg
+
+   Bias: the mirror from ibias, the pmos legs that feed the tail, the fixed
+   loads' diode, the cmfb diode and the reference, and the nmos tails of the
+   cmfb pairs.
+
+.. figure:: figures/asdm_integrator_input.svg
+
+   Input: the pmos pair with a triode stack from each source to the tail.
+
+.. figure:: figures/asdm_integrator_loads.svg
+
+   Loads: on each output one fixed stack on vbl and one controlled stack on
+   cmfb, and the diode of the fixed loads.
+
+.. figure:: figures/asdm_integrator_cmfb.svg
+
+   Common-mode feedback: two pairs comparing each output with vref, the diode
+   that sets cmfb, and the output gate capacitors.
+
+.. figure:: figures/asdm_integrator_reference.svg
+
+   Reference: the diode that sets vref.
+
+.. figure:: figures/asdm_integrator_capacitor.svg
+
+   C_int: the cap_mim_m3_1 units in both orientations between vintp and vintn,
+   and the dummies.
+
 The offset is set by the loads and the degeneration, in about equal parts.
 Both were made larger until the worst of 40 samples of the schematic fell to
 about 70% of the row (fixed loads of 1400 um2 a side, degeneration of 416 um2

@@ -16,8 +16,11 @@ needs_magic = pytest.mark.usefixtures("magic_installed")
 
 def test_committed_schematic_is_the_generated_one(tmp_path):
     sizes.write(tmp_path)
-    for suffix in (".sch", ".sym"):
-        assert (tmp_path / f"asdm_integrator{suffix}").read_text() == (ROOT / "xschem" / f"asdm_integrator{suffix}").read_text()
+    written = sorted(path.name for path in tmp_path.iterdir())
+    committed = sorted(path.name for path in (ROOT / "xschem").glob("asdm_integrator*.s[cy][hm]"))
+    assert written == committed
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name
 
 
 def test_input_pair_drives_the_opposite_output():

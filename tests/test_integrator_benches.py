@@ -244,6 +244,75 @@ def test_missing_netlist_fails(tmp_path):
         netlist.read(tmp_path / "absent.spice", "asdm_integrator")
 
 
+# netlist.py: a schematic of sub-blocks, expanded
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+BLOCKS = f"""** a top sheet of two blocks, as xschem writes it
+.subckt asdm_integrator vintp vintn vss
+xloads vintp vintn cmfb vss loads
+xcmfb vintp vintn cmfb vss sense
+.ends
+.subckt loads outp outn control vss
+XMCP[0] outp control vss vss {NFET} L=100 W=0.5 nf=1
+XMCN[0] outn control vss vss {NFET} L=100 W=0.5 nf=1
+XMLP[1] outp vbl inner[0] vss {NFET} L=100 W=2 nf=1
+XMLP[0] inner[0] vbl vss vss {NFET} L=100 W=2 nf=1
+XMLN[0] outn vbl vss vss {NFET} L=200 W=2 nf=1
+Vbl vbl 0 1
+.ends
+.subckt sense inp inn out vss
+XMZ out out vss vss {NFET} L=10 W=1 nf=1
+.ends
+"""
+
+
+def test_blocks_are_expanded_with_their_paths():
+    circuit = netlist.subcircuit(BLOCKS, "asdm_integrator")
+    names = {device.name: (device.drain, device.gate, device.source) for device in circuit.transistors}
+    assert names == {"xloads.XMCP[0]": ("vintp", "cmfb", "vss"), "xloads.XMCN[0]": ("vintn", "cmfb", "vss"),
+                     "xloads.XMLP[1]": ("vintp", "xloads.vbl", "xloads.inner[0]"),
+                     "xloads.XMLP[0]": ("xloads.inner[0]", "xloads.vbl", "vss"),
+                     "xloads.XMLN[0]": ("vintn", "xloads.vbl", "vss"), "xcmfb.XMZ": ("cmfb", "cmfb", "vss")}
+    loads = netlist.sized_loads(circuit, ("vintp", "vintn"), "vss", 0.5, 100.0)
+    assert [chain.devices[0].name for chain in loads["vintn"]] == ["xloads.XMCN[0]"]
+    stacks = [chain for chain in netlist.chains(circuit, "vintp", "vss") if chain.gate == "xloads.vbl"]
+    assert [device.name for device in stacks[0].devices] == ["xloads.XMLP[1]", "xloads.XMLP[0]"]
+
+
+def test_flat_copy_names_each_device_without_brackets():
+    circuit = netlist.subcircuit(BLOCKS, "asdm_integrator")
+    lines = circuit.text().splitlines()
+    assert lines[0] == ".subckt asdm_integrator vintp vintn vss" and lines[-1] == ".ends"
+    assert not any(line.split()[-1] in ("loads", "sense") for line in lines)
+    first = [line for line in lines if line.startswith("Xxloads_XMLP_1 ")][0]
+    assert first.split()[:6] == ["Xxloads_XMLP_1", "vintp", "xloads.vbl", "xloads.inner[0]", "vss", NFET]
+    assert "Vxloads_Vbl xloads.vbl 0 1" in lines
+    assert netlist.flat_name("xloads.XMLP[1]") == "Xxloads_XMLP_1" and netlist.flat_name("X0") == "X0"
+
+
+def test_break_moves_the_gates_inside_a_block():
+    circuit = netlist.subcircuit(BLOCKS, "asdm_integrator")
+    loads = netlist.sized_loads(circuit, ("vintp", "vintn"), "vss", 0.5, 100.0)
+    devices = [chain.devices[0] for group in loads.values() for chain in group]
+    text, load = cmfb.broken(BLOCKS, circuit, devices, "cmfb")
+    gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("X")}
+    assert gates["Xxloads_XMCP_0"] == gates["Xxloads_XMCN_0"] == load == "cmfb_load"
+    assert gates["Xxcmfb_XMZ"] == "cmfb"
+
+
+@pytest.mark.parametrize("text, message", [
+    (BLOCKS.replace("xcmfb vintp vintn cmfb vss sense", "xcmfb vintp vintn cmfb sense"), "3 nodes for the 4 ports"),
+    (BLOCKS.replace("XMZ out out vss vss", "xagain inp inn out vss sense\nXMZ out out vss vss"), "holds itself"),
+    (BLOCKS.replace("xcmfb vintp", f"Xxloads_XMCP_0 vintp cmfb vss vss {NFET} W=1 L=1\nxcmfb vintp"), "more than once"),
+    (BLOCKS.replace(".ends\n.subckt sense", ".subckt sense"), ".subckt inside"),
+    (BLOCKS + ".subckt loads a\n.ends\n", "defines loads twice"),
+    (BLOCKS.replace("Vbl vbl 0 1", "Ebl vbl 0 outp 0 1"), "Ebl inside loads is not handled"),
+])
+def test_wrong_blocks_fail(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.subcircuit(text, "asdm_integrator")
+
+
 # cmfb.py: the break
 
 def test_break_moves_only_the_controlled_gates():

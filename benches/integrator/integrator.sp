@@ -26,12 +26,6 @@ let idd = -i(vsupply) * 1e6
 echo "vcm_v = $&vcm"
 echo "idd_ua = $&idd"
 
-* headroom of the tail and of the input pair, for the crossing corners
-let tail_vsd = v(vdd) - v(xdut.tail)
-let pair_vsd = min(v(xdut.sourcep) - v(vintn), v(xdut.sourcen) - v(vintp))
-echo "tail_vsd_v = $&tail_vsd"
-echo "pair_vsd_v = $&pair_vsd"
-
 * slope at zero input, and the sweep that fit.py reads
 dc vdiff -0.2 0.2 1m
 let gm = (i(vshort)[201] - i(vshort)[199]) / 2m * 1e6

@@ -1,19 +1,20 @@
-"""Transistors of a flat subcircuit, and the series chains that load a node towards a rail."""
+"""Transistors of a subcircuit, its sub-blocks expanded, and the series chains that load a node towards a rail."""
 
 import re
-from collections import defaultdict
-from dataclasses import dataclass
+import sys
+from collections import Counter, defaultdict
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from lavtrimcells.schematic import NetlistError, logical_lines  # noqa: E402
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 TOKEN = re.compile(r"""\S+?='[^']*'|\S+?="[^"]*"|\S+""")
 # relative tolerance when sizes are compared
 TOLERANCE = 0.01
-
-
-class NetlistError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -61,25 +62,16 @@ class Subcircuit:
     transistors: list
     other: list
 
+    def text(self):
+        """The flat copy as a netlist of its own."""
+        return "\n".join(line for _, line in self.lines[self.start:self.end + 1]) + "\n"
+
 
 def number(text, where):
     found = NUMBER.match(text.strip("'\""))
     if not found:
         raise NetlistError(f"{where}: {text!r} is not a number")
     return float(found.group(1)) * SCALES.get((found.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    """Lines with their continuations joined, each with the number of its first physical line."""
-    found = []
-    for number_, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not found:
-                raise NetlistError(f"line {number_}: a continuation with nothing to continue")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        else:
-            found.append((number_, line.rstrip()))
-    return found
 
 
 def tokens(line):
@@ -110,40 +102,113 @@ def transistor(words, number_):
     return Transistor(positional[0], kind, drain, gate, source, body, model, width, length, number_)
 
 
-def subcircuit(text, name):
-    lines = logical_lines(text)
-    start = None
-    for index, (number_, line) in enumerate(lines):
+def definitions(lines):
+    """{lower-case name: (start, end)} of every subcircuit, as indices into lines."""
+    found, start = {}, None
+    for index, (_, line) in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            if start is not None:
-                raise NetlistError(f"the netlist defines {name} twice")
-            start = index
-    if start is None:
-        raise NetlistError(f"the netlist holds no subcircuit {name}")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index][1].lower().startswith(".ends")), None)
-    if end is None:
-        raise NetlistError(f"subcircuit {name} has no .ends")
-
-    ports = [word for word in lines[start][1].split()[2:] if "=" not in word and word.lower() != "params:"]
-    transistors, other = [], []
-    for number_, line in lines[start + 1:end]:
-        if not line.strip() or line.lstrip()[0] in "*$;":
+        if not words:
             continue
-        if line.lstrip()[0].lower() in "xm":
+        if words[0].lower() == ".subckt" and len(words) >= 2:
+            if start is not None:
+                raise NetlistError(f"line {lines[index][0]}: .subckt inside {lines[start][1].split()[1]}")
+            if words[1].lower() in found:
+                raise NetlistError(f"the netlist defines {words[1]} twice")
+            start = index
+        elif words[0].lower().startswith(".ends") and start is not None:
+            found[lines[start][1].split()[1].lower()] = (start, index)
+            start = None
+    if start is not None:
+        raise NetlistError(f"subcircuit {lines[start][1].split()[1]} has no .ends")
+    return found
+
+
+def port_names(line):
+    return [word for word in line.split()[2:] if "=" not in word and word.lower() != "params:"]
+
+
+def flat_name(name):
+    """The name of a device in a flat copy: xloads.XMLP[0] becomes Xxloads_XMLP_0, led by the device's own letter."""
+    if "." not in name:
+        return name
+    return name.rsplit(".", 1)[1][0] + re.sub(r"[.\[\]:]+", "_", name).rstrip("_")
+
+
+def subcircuit(text, name):
+    """Subcircuit name with every subcircuit of the netlist that it holds expanded.
+
+    A device inside an instance xblock is named xblock.device, and a net inside it xblock.net, as
+    ngspice names them. lines holds a flat copy of the subcircuit, each line keyed by its place,
+    in which an expanded device is named by flat_name; an extracted netlist is flat and keeps its
+    lines as they are.
+    """
+    lines = logical_lines(text)
+    found = definitions(lines)
+    if name.lower() not in found:
+        raise NetlistError(f"the netlist holds no subcircuit {name}")
+    transistors, other, flat = [], [], []
+
+    def rename(words, nodes, path, nets):
+        """words with the first one named by path and the positional ones at places nodes renamed."""
+        renamed, place = [], 0
+        for word in words:
+            if "=" not in word:
+                if place == 0:
+                    word = flat_name(path + word)
+                elif place in nodes and word != "0":
+                    word = nets.get(word, path + word)
+                place += 1
+            renamed.append(word)
+        return renamed
+
+    def expand(cell, nets, path, depth):
+        if depth > 20:
+            raise NetlistError(f"{cell} holds itself")
+        start, end = found[cell.lower()]
+        for number_, line in lines[start + 1:end]:
+            if not line.strip() or line.lstrip()[0] in "*$;":
+                flat.append((len(flat), line))
+                continue
+            first = line.lstrip()[0].lower()
             words = tokens(line.strip())
-            found = transistor(words, number_)
-            if found:
-                transistors.append(found)
+            positional = [word for word in words if "=" not in word]
+            if first in "xm":
+                inner = positional[-1].lower() if len(positional) >= 2 else ""
+                if first == "x" and inner in found:
+                    ports = port_names(lines[found[inner][0]][1])
+                    nodes = [nets.get(node, path + node) for node in positional[1:-1]]
+                    if len(nodes) != len(ports):
+                        raise NetlistError(f"line {number_}: {len(nodes)} nodes for the {len(ports)} ports of {inner}")
+                    expand(inner, dict(zip(ports, nodes)), f"{path}{positional[0]}.", depth + 1)
+                    continue
+                renamed = rename(words, range(1, len(positional) - 1), path, nets)
+                device = transistor(renamed, number_)
+                if device:
+                    transistors.append(replace(device, name=path + positional[0], line=len(flat)))
+                else:
+                    other.append([word for word in renamed if "=" not in word][1:-1])
+            elif first in "rlcdvi":
+                renamed = rename(words, (1, 2), path, nets)
+                if first != "c":
+                    other.append([word for word in renamed if "=" not in word][1:3])
+            elif first == "." or path:
+                raise NetlistError(f"line {number_}: {line.split()[0]} inside {cell} is not handled")
             else:
-                other.append([word for word in words[1:] if "=" not in word][:-1])
-        elif line.lstrip()[0].lower() in "rld":
-            other.append(line.split()[1:3])
-        elif line.lstrip()[0].lower() == ".":
-            raise NetlistError(f"line {number_}: {line.split()[0]} inside {name} is not handled")
+                renamed = words
+            flat.append((len(flat), " ".join(renamed) if path else line))
+
+    start, end = found[name.lower()]
+    ports = port_names(lines[start][1])
+    flat.append((0, lines[start][1]))
+    expand(name, {port: port for port in ports}, "", 0)
+    flat.append((len(flat), lines[end][1]))
     if not transistors:
         raise NetlistError(f"subcircuit {name} holds no transistor")
-    return Subcircuit(lines[start][1].split()[1], ports, lines, start, end, transistors, other)
+    names = Counter(line.split()[0].lower() for _, line in flat[1:-1] if line.strip() and line.lstrip()[0] not in "*$;")
+    twice = sorted(item for item, count in names.items() if count > 1)
+    if twice:
+        raise NetlistError(f"the flat copy of {name} names {' '.join(twice[:4])} more than once")
+    return Subcircuit(lines[start][1].split()[1], ports, flat, 0, len(flat) - 1, transistors, other)
 
 
 def read(path, name):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from lavtrimcells.measure import ngspice  # noqa: E402
-from netlist import NetlistError, chains, number, read  # noqa: E402
+from netlist import NetlistError, chains, flat_name, number, read  # noqa: E402
 from noise import CELL, CONTRIBUTIONS, INSTANCE, LINE, OUTPUTS, RAIL, NoiseError, contributions, load_share  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -57,7 +57,8 @@ def printed_values(text, source):
 
 
 def instance(device):
-    return f"m.{INSTANCE}.{device.name.lower()}.m{device.model.lower()}"
+    """The device in the flat copy of the cell; ngspice reads no bracket of an array inside an @ name."""
+    return f"m.{INSTANCE}.{flat_name(device.name).lower()}.m{device.model.lower()}"
 
 
 def deck(header, netlist, circuit, analysis, devices):
@@ -119,7 +120,9 @@ def main(environment=None):
             raise HandError("no nmos load chain on the outputs")
         devices = [device for chain in loads for device in chain.devices]
         circuit_text, analysis, band = noise_deck(DECK.read_text())
-        text = deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], circuit_text, analysis, devices)
+        # the flat copy of the cell, so that every device has a name that an @ vector can hold
+        (folder / "cell.spice").write_text(circuit.text())
+        text = deck(environment["SIGNOFF_HEADER"], folder / "cell.spice", circuit_text, analysis, devices)
         (folder / "hand.sp").write_text(text)
         for output in ("operating.txt", CONTRIBUTIONS):
             (folder / output).unlink(missing_ok=True)
@@ -142,7 +145,7 @@ def main(environment=None):
             raise HandError("a load chain has no transconductance")
 
         found = contributions((folder / CONTRIBUTIONS).read_text())
-        _, simulated = load_share(found, [device.name for device in devices])
+        _, simulated = load_share(found, [flat_name(device.name) for device in devices])
     except (OSError, ValueError, NetlistError, NoiseError, HandError, ngspice.OutputError) as error:
         print(f"noise_hand: {error}", file=sys.stderr)
         return 1
