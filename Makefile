@@ -15,8 +15,11 @@ layouts:
 	$(PYTHON) -m lavtrimcells.cells.primitives
 	$(PYTHON) -m lavtrimcells.cells.comparator
 	$(PYTHON) -m lavtrimcells.cells.integrator
+	$(PYTHON) -m lavtrimcells.cells.feedback
+	$(PYTHON) -m lavtrimcells.cells.bias
+	$(PYTHON) -m lavtrimcells.cells.asdm
 
-netlists: $(SCHEMATICS:%=build/xschem/%.spice)
+netlists: $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/asdm_feedback.spice build/xschem/asdm_bias.spice build/xschem/asdm.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/xschem $(HOME)/.xschem
@@ -26,12 +29,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # the sheets of the blocks that the top sheets instantiate
 build/xschem/asdm_comparator.spice: $(wildcard xschem/asdm_comparator_*.sch xschem/asdm_comparator_*.sym)
 build/xschem/asdm_integrator.spice: $(wildcard xschem/asdm_integrator_*.sch xschem/asdm_integrator_*.sym)
+build/xschem/asdm_feedback.spice: $(wildcard xschem/asdm_feedback_*.sch xschem/asdm_feedback_*.sym)
+build/xschem/asdm_bias.spice: $(wildcard xschem/asdm_bias_*.sch xschem/asdm_bias_*.sym)
+build/xschem/asdm.spice: $(wildcard xschem/asdm_*.sch xschem/asdm_*.sym)
 
-# every sheet of the two cells as an SVG in doc/figures, committed with this target as its generator
+# every sheet of the cells as an SVG in doc/figures, committed with this target as its generator
 .PHONY: figures
 figures:
 	mkdir -p doc/figures $(HOME)/.xschem
-	$(PYTHON) -m lavtrimcells.schematic figures $(XSCHEMRC) xschem doc/figures $(SCHEMATICS)
+	$(PYTHON) -m lavtrimcells.schematic figures $(XSCHEMRC) xschem doc/figures $(SCHEMATICS) asdm_feedback asdm_bias asdm
 
 # the MIM test cells hold no transistor, so the guard-ring check has nothing to judge in them
 checks:
@@ -102,3 +108,17 @@ characterise-integrator: netlists
 cost:
 	signoff extract signoff/asdm.toml asdm_comparator asdm_integrator
 	signoff sim benches/cost/cost.toml cost --corner tt --out build/cost
+
+# the feedback bridge and the bias block on their extracted layouts outside CI, after make build: the
+# supply and temperature corners of the range and the spread of I_fb over 40 mismatch samples at tt;
+# a missed figure is a result and does not stop the rest
+FEEDBACK_CHARACTERISE = benches/feedback/characterise.toml
+.PHONY: characterise-feedback
+characterise-feedback:
+	-signoff sim $(FEEDBACK_CHARACTERISE) feedback bias --samples 0 --out build/characterise/feedback_crossings
+	-signoff sim $(FEEDBACK_CHARACTERISE) feedback bias --samples 40 --corner tt --out build/characterise/feedback_mismatch
+
+# the whole modulator at the crossing corners, outside CI, after make build
+.PHONY: characterise-asdm
+characterise-asdm: netlists
+	-signoff sim benches/asdm/characterise.toml startup supply --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/asdm_crossings

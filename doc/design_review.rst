@@ -58,7 +58,9 @@ part of the block brings it.
      - noise bench of the integrator and its row integrator_noise, met with
        25.1 to 25.4 pA on the extracted layout at the three corners. The loads
        give 16.2 to 16.4 pA of it and the degeneration most of the rest. The
-       sndr figure with the noise added: open (modulator).
+       sndr bench of the whole modulator adds the input-referred noise of a
+       .noise run of the extracted asdm (18 to 37 uV rms) and meets its row
+       with 62.1 to 65.7 dB (doc/asdm.rst).
    * - R5
      - Load and tail mismatch gives an input offset of 12 to 19% of full
        scale, and a frequency-based estimate then trims h 18% low.
@@ -94,7 +96,9 @@ part of the block brings it.
        scale is 227 mV at slow and 103 mV at fast, and the input overloads.
      - stretch row unmet, overload in use
      - None to full scale in this revision. Overload row added.
-     - open (modulator)
+     - the sndr and overload benches of the whole modulator: FS is 165, 237
+       and 120 mV at tt, slow and fast, the stretch row stays unmet at slow,
+       and the loop recovers from 1.2 FS in 66 to 68 us (row 500 us).
    * - R9
      - 120 mismatch samples of a full calibration take 70 to 120 CPU-minutes.
      - blocks the 60-minute CI limit
@@ -268,8 +272,9 @@ requirement was eased.
      - The integrator draws 7.75 uA against 4 uA planned.
      - budget
      - The supply table carries the drawn figures.
-     - open (supply row of the modulator); the wide load stacks take the
-       integrator to 8.29 uA, because their diode carries three units
+     - the supply bench of the whole modulator: 43.9, 45.3 and 41.2 uA at
+       tt, slow and fast against 60 uA, and the table of doc/asdm.rst adds
+       the drawn parts to within 0.2% of it
    * - R27
      - The named levers give about 3 times, not 10.
      - blocks the 60-minute limit

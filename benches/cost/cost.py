@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -127,24 +126,7 @@ def options(setting):
 
 def run(setting, name, text, outputs=()):
     """Run one deck in batch; returns its log and the text of each wrdata file that it must write."""
-    path = setting.folder / f"{name}.sp"
-    log = setting.folder / f"{name}.log"
-    for output in outputs:
-        (setting.folder / output).unlink(missing_ok=True)
-    path.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT)
-    log_text = log.read_text(errors="replace")
-    errors = ngspice.log_errors(log_text)
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {path} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
-    found = {}
-    for output in outputs:
-        file = setting.folder / output
-        if not file.is_file():
-            raise BenchError(f"ngspice wrote no {file}; see {log}")
-        found[output] = file.read_text()
-    return log_text, found
+    return ngspice.batch(setting.folder, name, text, outputs, BenchError)
 
 
 def stop_lines(vdd, settling, measured, stop, maxstep, output):

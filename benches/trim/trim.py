@@ -1,6 +1,5 @@
 import csv
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -199,23 +198,7 @@ def deck(setting, title, options, control):
 
 def run(setting, name, text, outputs):
     """Run one deck in batch and return the text of each wrdata file that it must write."""
-    path = setting.folder / f"{name}.sp"
-    log = setting.folder / f"{name}.log"
-    for output in outputs:
-        (setting.folder / output).unlink(missing_ok=True)
-    path.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT)
-    errors = ngspice.log_errors(log.read_text(errors="replace"))
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {path} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
-    found = {}
-    for output in outputs:
-        file = setting.folder / output
-        if not file.is_file():
-            raise BenchError(f"ngspice wrote no {file}; see {log}")
-        found[output] = file.read_text()
-    return found
+    return ngspice.batch(setting.folder, name, text, outputs, BenchError)[1]
 
 
 def entry(trip, sweep, margin=MARGIN):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout import route, tech
+from ..layout import channel, route, tech
 
 
 def new_layout():
@@ -34,3 +34,15 @@ def write(layout, cell, folder="build/gds"):
         other.prune_cell()
     layout.write(str(target))
     return target
+
+
+def route_ports(top, terminals, ports, order, right=-0.5):
+    """Route every net on its spine left of right and label each port on its spine in met4."""
+    spines = channel.route_nets(top, terminals, right, order)
+    missing = [port for port in ports if port not in spines]
+    if missing:
+        raise RuntimeError(f"ports without a net in the layout: {missing}")
+    for port in ports:
+        x, low, high = spines[port]
+        route.label(top, "met4", x, (low + high) / 2, port)
+    return spines

@@ -166,13 +166,7 @@ def build(folder="build/gds"):
     spine_left = right - channel.SPINE_PITCH * len(order)
     for net, points in place_array(top, terminals, spine_left).items():
         terminals.setdefault(net, []).extend(points)
-    spines = channel.route_nets(top, terminals, right, order)
-    missing = [port for port in ports if port not in spines]
-    if missing:
-        raise RuntimeError(f"ports without a net in the layout: {missing}")
-    for port in ports:
-        x, low, high = spines[port]
-        route.label(top, "met4", x, (low + high) / 2, port)
+    common.route_ports(top, terminals, ports, order, right)
     return common.write(layout, top, folder)
 
 

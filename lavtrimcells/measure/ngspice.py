@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -85,3 +86,28 @@ def command_inputs(environment, numbers=("SIGNOFF_VDD",)):
             raise ValueError(f"{name} {environment[name]!r} is not a number") from None
     folder.mkdir(parents=True, exist_ok=True)
     return folder, header, netlist, values
+
+
+def batch(folder, name, text, outputs=(), error=OutputError):
+    """Run the deck text as folder/name.sp in batch; (log, {output: text}) of the wrdata files it must write.
+
+    A non-zero exit, an error line in the log or a missing output raises error.
+    """
+    folder = Path(folder)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    path.write_text(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace")
+    errors = log_errors(log_text)
+    if done.returncode != 0 or errors:
+        raise error(f"ngspice failed on {path} (exit {done.returncode}): {errors[0] if errors else 'see ' + str(log)}")
+    found = {}
+    for output in outputs:
+        file = folder / output
+        if not file.is_file():
+            raise error(f"ngspice wrote no {file}; see {log}")
+        found[output] = file.read_text()
+    return log_text, found

@@ -1,0 +1,274 @@
+Asynchronous sigma-delta modulator (asdm)
+=========================================
+
+asdm is a first-order asynchronous sigma-delta modulator. The Gm-C integrator
+(asdm_integrator) drives its integrating capacitor C_int from the differential
+input, the hysteresis comparator (asdm_comparator) compares the two integrator
+outputs, and the feedback bridge (asdm_feedback) steers a current I_fb of
+240 nA into one integrating node and out of the other, with the sign that pulls
+vint back across the comparator's window. The output is a bitstream whose duty
+cycle follows the input: over one cycle of high time alpha and low time beta,
+(alpha - beta) / (alpha + beta) is the mean of vin / FS, where FS = I_fb / Gm1.
+asdm_bias sinks the reference current at ibias and mirrors it to the three
+other cells.
+
+At zero input the loop runs at fc0 = (I_fb / C_int) / (4 h_loop), where h_loop
+is the comparator's hysteresis plus its overshoot at the loop's slope. The
+design point is fc0 = 250 kHz with h_loop = 6 mV. Until the calibration of the
+trim code exists, every bench of the modulator picks its own code by a sweep:
+at zero input it runs a starting code for the corner (19, 12 and 31 at tt,
+slow and fast, from the first runs of the whole modulator) and two codes
+either side, 24 us each, and keeps the code whose h_loop over the
+last 16 us of its window lies nearest 6 mV. h_loop is read from alpha and beta
+as h_loop = S alpha beta / (alpha + beta) with S = 240 nA / 40 pF. The start-up
+bench uses code 0, as its row asks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 3.3 V supply and ground
+   * - inp, inn
+     - input
+     - differential input, common mode 0.8 V
+   * - ibias
+     - input
+     - 1.0 uA reference current, sunk to vss by asdm_bias
+   * - trim[7:0]
+     - input
+     - hysteresis trim code, static, 0 or vdd; a set bit raises h
+   * - outp, outn
+     - output
+     - complementary full-swing bitstream; outp is high while the feedback
+       pulls vintp down
+   * - vintp, vintn
+     - analog test
+     - integrator outputs and comparator inputs, left open in operation
+
+Schematic
+---------
+
+The top sheet holds the four cells, each with its own hierarchical sheets
+(doc/comparator.rst, doc/integrator.rst, doc/feedback.rst and doc/bias.rst).
+It is written with its symbol by ``python3 -m lavtrimcells.cells.asdm_devices``.
+
+.. figure:: figures/asdm.svg
+
+   Top sheet: the integrator drives vintp and vintn, which the comparator reads
+   and the feedback bridge returns its current to; asdm_bias feeds the other
+   three cells.
+
+Results
+-------
+
+The figures below are from ``signoff sim`` of the sndr, supply, startup and
+overload benches of signoff/asdm.toml on the extracted asdm, with the cells
+committed with this datasheet. The code sweep of those runs held four codes
+either side of 19, 14 and 27; the committed benches hold two either side of
+19, 12 and 31, which contain the codes that were chosen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit
+   * - code of the sweep
+     - 19
+     - 11
+     - 31
+     -
+   * - h_loop (mV)
+     - 6.126
+     - 6.032
+     - 6.073
+     -
+   * - fc (kHz)
+     - 244.9
+     - 248.7
+     - 247.0
+     -
+   * - FS (mV)
+     - 165.5
+     - 236.8
+     - 120.0
+     - 120 to 180 (stretch)
+   * - sndr_db (dB)
+     - 64.14
+     - 65.68
+     - 62.07
+     - at least 60
+   * - sndr_tran_db (dB)
+     - 65.07
+     - 67.11
+     - 62.62
+     -
+   * - noise_uv (uV rms)
+     - 25.48
+     - 36.91
+     - 18.35
+     -
+   * - snr_db (dB)
+     - 117.8
+     - 128.3
+     - 112.3
+     -
+   * - sfdr_db (dB)
+     - 66.48
+     - 70.08
+     - 63.27
+     -
+   * - idd_ua at 3.3 V (uA)
+     - 43.89
+     - 45.26
+     - 41.23
+     - at most 60
+   * - t_osc_us (us)
+     - 32.0
+     - 41.7
+     - 24.1
+     - at most 100
+   * - t_recover_us (us)
+     - 67.9
+     - 68.2
+     - 66.3
+     - at most 500
+
+The full scale follows Gm1, because I_fb follows ibias (design review R8). At
+tt it is 165.5 mV against I_fb / Gm1 = 240 nA / 1.452 uS = 165.3 mV from the
+integrator's own bench, so the two measurements of Gm1 agree to 0.1%. At slow
+FS is 237 mV, above the stretch row's 180 mV.
+
+SNDR is lowest at fast, where the transient alone gives 62.6 dB and SFDR
+63.3 dB. On a stand-in of the same extracted comparator and integrator with an
+ideal feedback current (a bench-only run at tt), the transient gave 70.1 dB,
+against 65.1 dB with the drawn bridge, so the drawn feedback path costs about
+5 dB at tt. SNR above 110 dB shows that the staircase of the transient carries
+almost no noise, so the noise part of sndr_db is the .noise run's. Of the
+25.5 uV at tt, the integrator's own noise bench accounts for 17.5 uV
+(25.35 pA / 1.452 uS), and the feedback bridge, whose bench gives 27 pA rms,
+most of the rest.
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - plan (uA)
+     - drawn, tt / slow / fast (uA)
+   * - reference current, counted in vdd
+     - 1.0
+     - 1.0
+   * - integrator with its CMFB, ibias excluded
+     - 4.0
+     - 7.29 / 7.28 / 7.33
+   * - feedback source and sink
+     - 0.5
+     - 0.480 / 0.479 / 0.482
+   * - comparator, ibias excluded
+     - 34.0
+     - 32.7 / 32.0 / 33.2
+   * - bias mirrors, reference excluded
+     - 2.5
+     - 2.481 / 2.490 / 2.484
+   * - whole asdm in operation
+     - 42
+     - 43.89 / 45.26 / 41.23 (the supply bench)
+
+The parts come from each cell's own bench: the integrator's 8.29 uA at tt less
+the 1 uA of its reference, the comparator's figure without ibias, and the
+bias block's with its three outputs. At tt they add up to 43.95 uA, within
+0.2% of the 43.89 uA that the whole modulator draws. The integrator takes
+3.3 uA more than planned, for the reasons in doc/integrator.rst, and the total
+stays 16 uA under the limit.
+
+Measurement
+-----------
+
+The figures of a modulator run are taken from its output bitstream by
+``lavtrimcells.measure.modulator``. Edges are the crossings of outp through
+vdd/2, found by linear interpolation between time points, and a cycle runs from
+one rising edge to the next. The value (alpha - beta) / (alpha + beta) of a
+cycle is held from the cycle's rising edge to the next one (equation (2-26) of
+Modeling Asynchronous Sigma-Delta Modulators, section 2.6, without its shift by
+one cycle).
+
+The staircase is resampled over a whole number of tone periods that begins
+after the settling time. Each sample is the exact mean of the staircase over
+its interval, because point samples of the steps fold the cycle frequency into
+the band. On the ideal loop at 250 kHz, point samples at 0.5, 2 and 8 MS/s give
+61.7, 70.8 and 73.8 dB, against 74.8 dB for interval means. The record is
+weighted by a periodic Hann window, and SNDR, SNR and SFDR follow section 1.1
+of the reference in the band 0 to 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the spectrum
+     - bins
+   * - tone
+     - the tone's bin and one bin either side
+   * - DC
+     - bins 0 and 1
+   * - noise and distortion (SNDR)
+     - every other bin whose centre is at or below 10 kHz
+   * - noise (SNR)
+     - as for SNDR, less the three bins of each harmonic
+   * - largest spur (SFDR)
+     - the greatest noise and distortion bin, with its neighbours among them
+
+A record must hold at least four tone periods, so that bins between the
+harmonics remain for SNR. The full scale is FS = 2 v / (m+ - m-), where m+ and
+m- are the staircase means over the whole cycles at the DC inputs +v and -v
+(50 mV, each held for 72 us, the first 12 us of which settle). The sndr bench
+then applies a 1 kHz tone of 0.8 FS, lets it settle for 0.5 ms and records
+four periods at 1024 points a period.
+
+ngspice transient analysis has no device noise. The sndr bench therefore runs a
+.noise analysis of the extracted asdm with vintp and vintn shorted by a 0 V
+source, whose current is the output, and the comparator held in one state,
+integrates the input-referred noise from 10 Hz to 10 kHz (noise_uv), and adds
+its power to the noise and distortion of the transient (sndr_tran_db) to give
+sndr_db.
+
+The testbench benches/ideal holds the loop with ideal elements: a behavioural
+integrator, an event-accurate hysteresis, FS = 150 mV, a 1 kHz tone at 0.8 FS
+and DC levels of +-50 mV. ``python3 benches/ideal/ideal.py`` runs it with 4
+tone periods, 1024 points a period, reltol 1e-7 and a maximum step of 5 ns on
+one thread, and ``make test`` holds the result at 250 kHz to 74.6 dB within
+1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fc0
+     - SNDR
+     - SFDR
+     - fc
+     - FS
+     - ideal loop of the plan
+   * - 250 kHz
+     - 74.75 dB
+     - 76.61 dB
+     - 249.983 kHz
+     - 150.0 mV
+     - 74.6 dB
+   * - 150 kHz
+     - 65.92 dB
+     - 67.74 dB
+     - 149.994 kHz
+     - 150.0 mV
+     - 65.9 dB
+
+Records of 8 and 16 tone periods change SNDR by less than 0.02 dB.
