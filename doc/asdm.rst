@@ -158,6 +158,75 @@ almost no noise, so the noise part of sndr_db is the .noise run's. Of the
 (25.35 pA / 1.452 uS), and the feedback bridge, whose bench gives 27 pA rms,
 most of the rest.
 
+Crossing corners
+----------------
+
+``make characterise-asdm`` runs the start-up and supply benches at the crossing
+corners of the plan on the extracted asdm, outside CI. The loop starts and runs
+at each of them. The supply bench's sweep of that run started from a code for
+the process only, and at ff, 3.0 V, 125 C none of its five codes gave two
+cycles in its window; the row below comes from the same bench started at
+code 12. The benches now carry the sweep on beyond its end while the nearest
+code lies there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_osc (us)
+     - code
+     - h_loop (mV)
+     - fc (kHz)
+     - idd (uA)
+     - vint common mode (V)
+   * - ss, 3.0 V, -40 C
+     - 31.3
+     - 16, end of sweep
+     - 4.32
+     - 346.9
+     - 47.5
+     - 1.493
+   * - ff, 3.0 V, 125 C
+     - 32.0
+     - 13
+     - 6.05
+     - 248.1
+     - 40.0
+     - 1.285
+   * - sf, 3.3 V, 27 C
+     - 29.4
+     - 19
+     - 6.05
+     - 247.9
+     - 38.7
+     - 1.481
+   * - fs, 3.3 V, 27 C
+     - 34.5
+     - 18
+     - 5.92
+     - 253.5
+     - 49.4
+     - 1.328
+   * - ss, caps and resistors low
+     - 35.2
+     - 16, end of sweep
+     - 4.83
+     - 310.7
+     - 47.8
+     - 1.447
+   * - ff, caps and resistors high
+     - 28.9
+     - 25, end of sweep
+     - 8.26
+     - 181.7
+     - 40.2
+     - 1.363
+
+At ff, 3.0 V and 125 C the integrator's output common mode is 1.285 V in the
+loop, against 1.290 V from the integrator's own bench, and under the 1.3 V of
+its row. The loop still runs there with h_loop at 6 mV, so the reference is
+not mended yet, and study:crossings in signoff/pending keeps the point.
+
 Supply current
 --------------
 

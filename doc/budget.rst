@@ -241,3 +241,51 @@ cores (``taskset -c 0,1``), passed in 757 s: 641 s of it in the specification
 group of signoff/asdm.toml, which holds the comparator's and the integrator's
 own benches but not yet the loop. The architecture's figure for revision 4 of
 the comparator was 1015 s, 952 s of it in that group.
+
+The whole modulator
+-------------------
+
+The benches of the whole modulator (doc/asdm.rst) now run in CI on the
+extracted asdm, 393 MOSFETs: the integrator's 132, the comparator's 199, the
+feedback bridge's 32 and the bias block's 30. The cost bench was not yet run
+on the whole cell, so the figures below are the wall times of single runs on
+an eight-core machine that ran five to seven such runs at once, from the
+first runs of the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - simulated time
+     - cycles, about
+     - wall time
+   * - code sweep, five codes of 24 us after 16 us (nine codes in the runs)
+     - 136 us
+     - 30
+     - 3 min for nine codes
+   * - full scale, +50 mV and -50 mV for 72 us each
+     - 144 us
+     - 33
+     - 1 min
+   * - sndr tone, 0.5 ms settling and 4 periods of 1 kHz
+     - 4.54 ms
+     - 950
+     - 26 min
+   * - overload, 200 us at 1.2 FS and ten edges
+     - 270 us
+     - 20
+     - 1 min
+   * - start-up, 10 us ramp and ten edges
+     - 40 us
+     - 5
+     - 15 s
+
+The sndr bench needs four tone periods, not the two of the plan's count,
+because with two the lobes of the harmonics cover every bin of the band and no
+bin is left for SNR. Its three runs are therefore about 1.5 core-hours of the
+1.5 that two cores have in 60 minutes, and they alone set the CI time. The
+levers that are left are the tolerances of the sndr run from its own
+convergence run (reltol 1e-6 gave the ideal loop's SNDR to 0.01 dB at half the
+cost, and the loop's edge scatter must stay within 0.3 ns), and a settling
+time shorter than 0.5 ms, which the run of the cycle-to-cycle change after a
+code change must show.

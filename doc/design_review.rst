@@ -258,7 +258,8 @@ requirement was eased.
      - erodes integrator_cm at a crossing
      - The whole modulator's crossing run decides.
      - open, study:crossings; with the wide load stacks the crossing gives
-       1.290 V
+       1.290 V, and 1.285 V in the whole modulator, where the loop starts and
+       runs at every crossing of the plan (doc/asdm.rst)
    * - R25
      - The square-law check of h gives 1.6 to 6 times the bench's h.
      - weak hand check

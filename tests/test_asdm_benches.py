@@ -113,3 +113,21 @@ def test_usage_without_a_bench_name(capsys):
     assert bench.main([]) == 2
     assert bench.main(["nokit"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def row(h_loop):
+    return None if h_loop is None else (h_loop, 250e3, 43e-6, 1.4)
+
+
+@pytest.mark.parametrize("table, centre", [
+    ({17: 5.0e-3, 18: 5.5e-3, 19: 5.9e-3, 20: 6.3e-3, 21: 6.8e-3}, None),
+    ({17: 6.5e-3, 18: 7.0e-3, 19: 7.5e-3, 20: 8.0e-3, 21: 8.5e-3}, 14),
+    ({17: 4.0e-3, 18: 4.5e-3, 19: 5.0e-3, 20: 5.3e-3, 21: 5.6e-3}, 24),
+    ({17: 5.9e-3, 18: 6.5e-3, 19: 7.0e-3, 20: None, 21: None}, None),
+    ({17: 6.5e-3, 18: 7.5e-3, 19: None, 20: None, 21: None}, 14),
+    ({17: None, 18: None, 19: None, 20: None, 21: None}, 14),
+    ({0: 6.5e-3, 1: 7.0e-3, 2: 7.5e-3}, None),
+    ({253: 4.0e-3, 254: 4.5e-3, 255: 5.0e-3}, None),
+])
+def test_next_sweep_goes_towards_the_target(table, centre):
+    assert bench.next_centre({code: row(value) for code, value in table.items()}, 6e-3) == centre

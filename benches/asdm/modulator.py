@@ -26,6 +26,7 @@ TARGET = 6e-3
 GUESS = {"tt": 19, "slow": 12, "fast": 31}
 GUESS_BY_PROCESS = {"tt": 19, "ss": 14, "ff": 27, "sf": 19, "fs": 19}
 SPAN = 2
+SWEEPS = 4
 # each code of the sweep is held this long and measured over its last MEASURED_WINDOW
 CODE_WINDOW = 24e-6
 MEASURED_WINDOW = 16e-6
@@ -137,36 +138,72 @@ def loop_hysteresis(found):
     return SLOPE * alpha * beta / (alpha + beta)
 
 
-def sweep(chosen):
-    """The code whose h_loop lies nearest TARGET among the guess and SPAN codes either side, at zero input.
+def sweep_codes(chosen, codes, name):
+    """{code: (h_loop, fc, idd, vcm)} of codes held in turn at zero input, None for a code too slow to measure.
 
-    Returns (code, {code: (h_loop, fc, idd, vcm)}), idd being the mean supply current and vcm the
-    mean common mode of vintp and vintn over the code's measured window.
+    idd is the mean supply current and vcm the mean common mode of vintp and vintn over the
+    code's measured window.
     """
-    centre = guess(chosen)
-    codes = [code for code in range(centre - SPAN, centre + SPAN + 1) if code in CODES]
     starts = [FIRST_SETTLING + CODE_WINDOW * index for index in range(len(codes))]
     schedule = [(0.0, codes[0])] + list(zip(starts[1:], codes[1:]))
     stop = starts[-1] + CODE_WINDOW
     control = [transient(stop), "let idd = -i(vsupply)", "let vcm = (v(vintp) + v(vintn)) / 2",
-               "wrdata sweep.dat v(outp) idd vcm"]
-    _, found = run(chosen, "sweep", deck(chosen, f"code sweep {codes[0]} to {codes[-1]}", schedule, "dc 0", control,
-                                         START), ["sweep.dat"])
-    columns = ngspice.read_columns(found["sweep.dat"], ["time", "v(outp)", "idd", "vcm"], "sweep.dat")
+               f"wrdata {name}.dat v(outp) idd vcm"]
+    _, found = run(chosen, name, deck(chosen, f"code sweep {codes[0]} to {codes[-1]}", schedule, "dc 0", control,
+                                      START), [f"{name}.dat"])
+    columns = ngspice.read_columns(found[f"{name}.dat"], ["time", "v(outp)", "idd", "vcm"], f"{name}.dat")
     every = modulator.cycles(*modulator.edges(columns["time"], columns["v(outp)"], chosen.vdd / 2))
     table = {}
     for code, start in zip(codes, starts):
         window = (start + CODE_WINDOW - MEASURED_WINDOW, start + CODE_WINDOW)
+        whole = (every.start >= window[0]) & (every.end <= window[1])
+        if np.count_nonzero(whole) < 2:
+            table[code] = None
+            continue
         inside = modulator.window_cycles(every, *window)
-        if inside.start.size < 2:
-            raise BenchError(f"code {code} gives {inside.start.size} whole cycles in {MEASURED_WINDOW * 1e6:g} us")
         span = (inside.start[0], inside.end[-1])
         table[code] = (loop_hysteresis(inside), modulator.frequency(every, *window),
                        mean_over(columns["time"], columns["idd"], *span), mean_over(columns["time"], columns["vcm"], *span))
-    code = nearest({item: figures[0] for item, figures in table.items()}, TARGET)
-    if code in (codes[0], codes[-1]) and len(codes) == 2 * SPAN + 1:
-        chosen.notes.append(f"code {code} is at the end of the sweep, so a code beyond it may lie nearer")
-    return code, table
+    return table
+
+
+def next_centre(table, target):
+    """None when the nearest code is inside the codes swept, else the centre of the next sweep.
+
+    h_loop rises with the code, and a code too slow to give two cycles in its window lies above
+    the target. A sweep in which no code gave two cycles goes on below it.
+    """
+    measured = {code: figures[0] for code, figures in table.items() if figures is not None}
+    lowest, highest = min(table), max(table)
+    if not measured:
+        return lowest - SPAN - 1 if lowest > CODES[0] else None
+    code = nearest(measured, target)
+    if code == lowest and measured[code] > target and lowest > CODES[0]:
+        return lowest - SPAN - 1
+    if code == highest and measured[code] < target and highest < CODES[-1]:
+        return highest + SPAN + 1
+    return None
+
+
+def sweep(chosen):
+    """The code whose h_loop lies nearest TARGET, from the guess and SPAN codes either side, at zero input.
+
+    While the nearest code is the end of the codes swept and h_loop there lies on the far side
+    of the target, the next SPAN * 2 + 1 codes beyond it are swept, up to SWEEPS runs.
+    """
+    centre, table = guess(chosen), {}
+    for attempt in range(SWEEPS):
+        codes = [code for code in range(centre - SPAN, centre + SPAN + 1) if code in CODES and code not in table]
+        table.update(sweep_codes(chosen, codes, f"sweep{attempt}"))
+        centre = next_centre(table, TARGET)
+        if centre is None:
+            break
+    else:
+        chosen.notes.append(f"the nearest code is still at the end of {SWEEPS} sweeps")
+    measured = {code: figures[0] for code, figures in table.items() if figures is not None}
+    if not measured:
+        raise BenchError(f"no code of {min(table)} to {max(table)} gives two cycles in {MEASURED_WINDOW * 1e6:g} us")
+    return nearest(measured, TARGET), table
 
 
 def nearest(h_loop, target):
