@@ -107,7 +107,7 @@ characterise-integrator: netlists
 .PHONY: cost
 cost:
 	signoff extract signoff/asdm.toml asdm_comparator asdm_integrator
-	signoff sim benches/cost/cost.toml cost --corner tt --out build/cost
+	signoff sim benches/cost/cost.toml cost cost_asdm --corner tt --out build/cost
 
 # the feedback bridge and the bias block on their extracted layouts outside CI, after make build: the
 # supply and temperature corners of the range and the spread of I_fb over 40 mismatch samples at tt;

@@ -19,7 +19,9 @@ trim code exists, every bench of the modulator picks its own code by a sweep:
 at zero input it runs a starting code for the corner (19, 12 and 31 at tt,
 slow and fast, from the first runs of the whole modulator) and two codes
 either side, 24 us each, and keeps the code whose h_loop over the
-last 16 us of its window lies nearest 6 mV. h_loop is read from alpha and beta
+last 16 us of its window lies nearest 6 mV. When every code swept lies on one
+side of 6 mV, or is too slow to give two cycles in its window, the next five
+codes beyond them are swept, up to four sweeps. h_loop is read from alpha and beta
 as h_loop = S alpha beta / (alpha + beta) with S = 240 nA / 40 pF. The start-up
 bench uses code 0, as its row asks.
 
@@ -166,8 +168,8 @@ corners of the plan on the extracted asdm, outside CI. The loop starts and runs
 at each of them. The supply bench's sweep of that run started from a code for
 the process only, and at ff, 3.0 V, 125 C none of its five codes gave two
 cycles in its window; the row below comes from the same bench started at
-code 12. The benches now carry the sweep on beyond its end while the nearest
-code lies there.
+code 12. The benches now sweep the next five codes beyond the codes swept
+until these bracket 6 mV of h_loop.
 
 .. list-table::
    :header-rows: 1

@@ -247,10 +247,36 @@ The whole modulator
 
 The benches of the whole modulator (doc/asdm.rst) now run in CI on the
 extracted asdm, 393 MOSFETs: the integrator's 132, the comparator's 199, the
-feedback bridge's 32 and the bias block's 30. The cost bench was not yet run
-on the whole cell, so the figures below are the wall times of single runs on
-an eight-core machine that ran five to seven such runs at once, from the
-first runs of the benches.
+feedback bridge's 32 and the bias block's 30. The cost bench now also runs
+the whole cell (bench cost_asdm of ``make cost``, the drawn feedback and bias
+in place of the bench-only feedback current). Run at the same time as the
+bench of the two cells, each on a core of its own, on commit a82aa2e with the
+changes of the next commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - MOSFETs
+     - points a cycle, code 19 / 96
+     - cost a cycle, code 19 / 96 (yardstick runs)
+     - yardstick
+   * - comparator and integrator, bench-only feedback
+     - 331
+     - 370.7 / 827.7
+     - 0.633 / 1.144
+     - 2.08 s
+   * - whole asdm
+     - 393
+     - 393.5 / 849.2
+     - 0.848 / 1.326
+     - 2.01 s
+
+The feedback bridge and the bias block add 62 MOSFETs and a third to the cost
+of a nominal cycle, and 23 points a cycle, which the edges of the bridge's
+switches take (points_edges 176 against 153). The wall times below are of
+single runs of the benches on an eight-core machine that ran five to seven
+such runs at once.
 
 .. list-table::
    :header-rows: 1

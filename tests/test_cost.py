@@ -413,3 +413,15 @@ def test_an_ngspice_error_fails_the_bench(bench, cost_environment, tmp_path, ngs
     cost_environment["SIGNOFF_NETLIST"] = str(broken)
     with pytest.raises(bench.BenchError, match="ngspice failed on .*loop_16.sp"):
         bench.measure(standin_setting(bench, cost_environment), lambda name, value: None, note=lambda text: None)
+
+
+def test_a_netlist_of_the_whole_asdm_takes_its_own_loop(bench, cost_environment, tmp_path):
+    netlist = tmp_path / "asdm.spice"
+    netlist.write_text(".subckt asdm vdd vss inp inn ibias trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] "
+                       "trim[0] outp outn vintp vintn\n.ends\n")
+    chosen = bench.setting(dict(cost_environment, SIGNOFF_NETLIST=str(netlist)), integrator=tmp_path / "absent.spice")
+    assert chosen.loop == bench.WHOLE_LOOP and chosen.integrator == netlist.resolve()
+    text = bench.loop_deck(chosen, 16, ["op"])
+    assert f'.include "{netlist.resolve()}"' in text and " asdm\n" in text and "bfeedback" not in text
+    # a netlist of the comparator alone keeps the loop with the bench-only feedback
+    assert not bench.whole(CASES / "standin_comparator.spice")

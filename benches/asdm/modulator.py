@@ -168,28 +168,26 @@ def sweep_codes(chosen, codes, name):
 
 
 def next_centre(table, target):
-    """None when the nearest code is inside the codes swept, else the centre of the next sweep.
+    """None when the codes swept bracket the target, else the centre of the next sweep.
 
     h_loop rises with the code, and a code too slow to give two cycles in its window lies above
-    the target. A sweep in which no code gave two cycles goes on below it.
+    the target. When every measured code lies above it, or none gave two cycles, the next sweep
+    goes below the codes swept; when every code lies below it, above them.
     """
-    measured = {code: figures[0] for code, figures in table.items() if figures is not None}
+    measured = [figures[0] for figures in table.values() if figures is not None]
     lowest, highest = min(table), max(table)
-    if not measured:
+    if all(value > target for value in measured):
         return lowest - SPAN - 1 if lowest > CODES[0] else None
-    code = nearest(measured, target)
-    if code == lowest and measured[code] > target and lowest > CODES[0]:
-        return lowest - SPAN - 1
-    if code == highest and measured[code] < target and highest < CODES[-1]:
-        return highest + SPAN + 1
+    if len(measured) == len(table) and all(value < target for value in measured):
+        return highest + SPAN + 1 if highest < CODES[-1] else None
     return None
 
 
 def sweep(chosen):
     """The code whose h_loop lies nearest TARGET, from the guess and SPAN codes either side, at zero input.
 
-    While the nearest code is the end of the codes swept and h_loop there lies on the far side
-    of the target, the next SPAN * 2 + 1 codes beyond it are swept, up to SWEEPS runs.
+    Until the codes swept bracket the target, the next SPAN * 2 + 1 codes beyond them are swept,
+    up to SWEEPS runs.
     """
     centre, table = guess(chosen), {}
     for attempt in range(SWEEPS):

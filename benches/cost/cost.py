@@ -24,6 +24,8 @@ from lavtrimcells.measure.cost import (  # noqa: E402
 from lavtrimcells.measure.trim import MeasureError  # noqa: E402
 
 LOOP = Path(__file__).with_name("loop.sp")
+WHOLE_LOOP = Path(__file__).with_name("loop_asdm.sp")
+WHOLE_CELL = "asdm"
 YARDSTICK = Path(__file__).with_name("yardstick.sp")
 INTEGRATOR = ROOT / "build" / "extracted" / "asdm_integrator.spice"
 COMPARATOR_CELL = "asdm_comparator"
@@ -94,12 +96,20 @@ def positive(name, text, default):
     return value
 
 
+def whole(netlist):
+    """True when the netlist holds the whole asdm, whose loop then needs no other netlist."""
+    return any(line.split()[:2] == [".subckt", WHOLE_CELL] for line in Path(netlist).read_text().splitlines())
+
+
 def setting(environment, integrator=None):
     integrator = INTEGRATOR if integrator is None else integrator
     try:
         folder, header, comparator, (vdd,) = ngspice.command_inputs(environment)
     except ValueError as error:
         raise BenchError(str(error)) from None
+    loop = LOOP
+    if whole(comparator):
+        integrator, loop = comparator, WHOLE_LOOP
     if not Path(integrator).is_file():
         raise BenchError(f"no integrator netlist {integrator}; run "
                          f"signoff extract signoff/asdm.toml {COMPARATOR_CELL} {INTEGRATOR_CELL} first")
@@ -117,7 +127,7 @@ def setting(environment, integrator=None):
     scale = positive("SIGNOFF_TOLERANCE_SCALE", environment.get("SIGNOFF_TOLERANCE_SCALE"), 1.0)
     # ngspice runs in the run folder, so every include is made absolute
     return Setting(folder, header.resolve(), comparator.resolve(), Path(integrator).resolve(), vdd, codes, reltol, maxstep,
-                   scale)
+                   scale, loop)
 
 
 def options(setting):
@@ -152,6 +162,7 @@ def loop_deck(setting, code, control):
     levels = {f"trim{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(BITS)}
     return Template(setting.loop.read_text()).substitute(
         title=f"code {code}", header=setting.header, comparator=setting.comparator, integrator=setting.integrator,
+        netlist=setting.comparator,
         options=options(setting), control="\n".join(control), **levels)
 
 
@@ -194,11 +205,14 @@ def yardstick(setting, name):
 
 
 def measure(setting, emit, note=print):
-    comparator_count = mosfets(setting.comparator.read_text(), COMPARATOR_CELL)
-    integrator_count = mosfets(setting.integrator.read_text(), INTEGRATOR_CELL)
-    emit("devices", comparator_count + integrator_count)
-    emit("mosfets_comparator", comparator_count)
-    emit("mosfets_integrator", integrator_count)
+    if setting.loop == WHOLE_LOOP:
+        emit("devices", mosfets(setting.comparator.read_text(), WHOLE_CELL))
+    else:
+        comparator_count = mosfets(setting.comparator.read_text(), COMPARATOR_CELL)
+        integrator_count = mosfets(setting.integrator.read_text(), INTEGRATOR_CELL)
+        emit("devices", comparator_count + integrator_count)
+        emit("mosfets_comparator", comparator_count)
+        emit("mosfets_integrator", integrator_count)
 
     started = time.monotonic()
     before = yardstick(setting, "yardstick_before")

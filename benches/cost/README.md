@@ -21,6 +21,11 @@ outp around vdd/2. The comparator's netlist is the one that signoff gives the
 command. The integrator's is read from build/extracted/asdm_integrator.spice,
 which `signoff extract` writes, and the bench fails when it is missing.
 
+The bench cost_asdm runs the same command on the whole extracted asdm. When the
+netlist that signoff gives holds the subcircuit asdm, the loop is loop_asdm.sp:
+the cell's own feedback bridge closes the loop, its bias block feeds the other
+cells from one 1.0 uA source at ibias, and no other netlist is read.
+
 The run starts from an operating point with vintp - vintn held at +60 mV,
 outside the window of every code, so outp starts high. One transient stops at
 every edge of outp through vdd/2 (`stop when`, then `resume`). The first 3
