@@ -122,3 +122,8 @@ characterise-feedback:
 .PHONY: characterise-asdm
 characterise-asdm: netlists
 	-signoff sim benches/asdm/characterise.toml startup supply --corner ss_cold,ff_hot_low,sf,fs,ss_caplow,ff_caphigh --out build/characterise/asdm_crossings
+
+# the spectrum and the staircase of the sndr run at tt as small SVGs in doc/figures, after make signoff
+.PHONY: plots
+plots:
+	$(PYTHON) benches/asdm/plots.py build/signoff/asdm/spec/sndr/tt doc/figures

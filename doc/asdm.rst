@@ -145,6 +145,19 @@ either side of 19, 14 and 27; the committed benches hold two either side of
      - 66.3
      - at most 500
 
+.. figure:: figures/asdm_spectrum.svg
+
+   Spectrum of the staircase at tt, four tone periods after 0.5 ms, under the
+   Hann window, from the sndr run of the table above.
+
+.. figure:: figures/asdm_staircase.svg
+
+   The staircase (blue) over the first tone period of that record, and the
+   input as a fraction of the measured FS (red).
+
+The figures are written by ``make plots`` (benches/asdm/plots.py) from the tt
+run of the sndr bench in build/signoff/asdm.
+
 The full scale follows Gm1, because I_fb follows ibias (design review R8). At
 tt it is 165.5 mV against I_fb / Gm1 = 240 nA / 1.452 uS = 165.3 mV from the
 integrator's own bench, so the two measurements of Gm1 agree to 0.1%. At slow

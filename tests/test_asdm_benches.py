@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -133,3 +134,29 @@ def row(h_loop):
 ])
 def test_next_sweep_goes_towards_the_target(table, centre):
     assert bench.next_centre({code: row(value) for code, value in table.items()}, 6e-3) == centre
+
+
+def load_plots():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("asdm_plots", ROOT / "benches" / "asdm" / "plots.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plots_of_a_missing_or_garbled_run_fail(tmp_path, capsys):
+    plots = load_plots()
+    assert plots.main([str(tmp_path / "absent"), str(tmp_path / "figures")]) == 1
+    (tmp_path / "tone.dat").write_text("time v(outp)\n0 nothing\n")
+    assert plots.main([str(tmp_path), str(tmp_path / "figures")]) == 1
+    assert "plots:" in capsys.readouterr().err
+    assert not (tmp_path / "figures").exists()
+
+
+def test_spectrum_plot_puts_the_tone_at_zero_db():
+    plots = load_plots()
+    record = 0.8 * np.sin(2 * np.pi * 4 * np.arange(4096) / 4096)
+    svg = plots.spectrum_svg(record, 4, 1e3, 10e3, "tone")
+    scale = plots.mapper((0, 10), (plots.FLOOR, 0))
+    _, top = scale(1.0, 0.0)
+    assert f'y2="{top:.1f}"' in svg and svg.count("<line") >= 40
