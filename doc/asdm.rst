@@ -58,7 +58,8 @@ Schematic
 ---------
 
 The top sheet holds the four cells, each with its own hierarchical sheets
-(doc/comparator.rst, doc/integrator.rst, doc/feedback.rst and doc/bias.rst).
+(see the datasheets of the comparator, the integrator, the feedback bridge
+and the bias block).
 It is written with its symbol by ``python3 -m lavtrimcells.cells.asdm_devices``.
 
 .. figure:: figures/asdm.svg
@@ -274,7 +275,7 @@ The parts come from each cell's own bench: the integrator's 8.29 uA at tt less
 the 1 uA of its reference, the comparator's figure without ibias, and the
 bias block's with its three outputs. At tt they add up to 43.95 uA, within
 0.2% of the 43.89 uA that the whole modulator draws. The integrator takes
-3.3 uA more than planned, for the reasons in doc/integrator.rst, and the total
+3.3 uA more than planned, for the reasons that its datasheet gives, and the total
 stays 16 uA under the limit.
 
 Measurement

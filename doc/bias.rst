@@ -23,7 +23,7 @@ The nmos diode is four units rather than one stack of a quarter of the
 unit's length, which the kit's models put up to 4.5% off the ratio of four,
 depending on the corner.
 Every unit is a stack of four fingers of 2/19.2 um, because the spread of a
-mirror in strong inversion falls with length (doc/feedback.rst).
+mirror in strong inversion falls with length (see the feedback bridge's datasheet).
 
 Ports
 -----

@@ -245,7 +245,7 @@ the comparator was 1015 s, 952 s of it in that group.
 The whole modulator
 -------------------
 
-The benches of the whole modulator (doc/asdm.rst) now run in CI on the
+The benches of the whole modulator (see its datasheet) now run in CI on the
 extracted asdm, 393 MOSFETs: the integrator's 132, the comparator's 199, the
 feedback bridge's 32 and the bias block's 30. The cost bench now also runs
 the whole cell (bench cost_asdm of ``make cost``, the drawn feedback and bias

@@ -60,7 +60,7 @@ part of the block brings it.
        give 16.2 to 16.4 pA of it and the degeneration most of the rest. The
        sndr bench of the whole modulator adds the input-referred noise of a
        .noise run of the extracted asdm (18 to 37 uV rms) and meets its row
-       with 62.1 to 65.7 dB (doc/asdm.rst).
+       with 62.1 to 65.7 dB (the modulator's datasheet, Results).
    * - R5
      - Load and tail mismatch gives an input offset of 12 to 19% of full
        scale, and a frequency-based estimate then trims h 18% low.
@@ -244,7 +244,7 @@ requirement was eased.
      - the schematic sheets of asdm_comparator (bias, preamplifier, cross,
        trim, output) and asdm_integrator (bias, input, loads, cmfb,
        reference, capacitor), with instance arrays and wires, their figures
-       in doc/comparator.rst and doc/integrator.rst, and
+       in the datasheets of both cells, and
        tests/test_schematic_sheets.py, which compares the flattened netlist
        with the generator's device list; LVS of both cells on that netlist
    * - R23
@@ -259,7 +259,8 @@ requirement was eased.
      - The whole modulator's crossing run decides.
      - open, study:crossings; with the wide load stacks the crossing gives
        1.290 V, and 1.285 V in the whole modulator, where the loop starts and
-       runs at every crossing of the plan (doc/asdm.rst)
+       runs at every crossing of the plan (the modulator's datasheet,
+       Crossing corners)
    * - R25
      - The square-law check of h gives 1.6 to 6 times the bench's h.
      - weak hand check
@@ -274,7 +275,7 @@ requirement was eased.
      - budget
      - The supply table carries the drawn figures.
      - the supply bench of the whole modulator: 43.9, 45.3 and 41.2 uA at
-       tt, slow and fast against 60 uA, and the table of doc/asdm.rst adds
+       tt, slow and fast against 60 uA, and the supply table of the modulator's datasheet adds
        the drawn parts to within 0.2% of it
    * - R27
      - The named levers give about 3 times, not 10.

@@ -14,7 +14,7 @@ While outp is low the other two switches carry the same currents the other
 way.
 
 The current at ibias is the bias block's feedback output of 240 nA
-(doc/bias.rst). It is sunk in an nmos diode, which the sink mirrors one to one
+(see the bias block's datasheet). It is sunk in an nmos diode, which the sink mirrors one to one
 and which feeds a pmos diode through a leg of the same unit. The source
 mirrors the pmos diode one to one. Every mirror device is one unit, a stack of
 four 4/20 um fingers, so the source and the sink each carry the current at
