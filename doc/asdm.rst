@@ -71,11 +71,9 @@ It is written with its symbol by ``python3 -m lavtrimcells.cells.asdm_devices``.
 Results
 -------
 
-The figures below are from ``signoff sim`` of the sndr, supply, startup and
-overload benches of signoff/asdm.toml on the extracted asdm, with the cells
-committed with this datasheet. The code sweep of those runs held four codes
-either side of 19, 14 and 27; the committed benches hold two either side of
-19, 12 and 31, which contain the codes that were chosen.
+The figures below are from ``signoff run signoff/asdm.toml`` in .ci/run on a
+clean clone of commit 09f1b85, on the extracted asdm. The supply row is
+judged at 3.3 V at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -88,32 +86,32 @@ either side of 19, 14 and 27; the committed benches hold two either side of
    * - code of the sweep
      - 19
      - 11
-     - 31
+     - 31 (supply: 30)
      -
    * - h_loop (mV)
-     - 6.126
-     - 6.032
-     - 6.073
+     - 6.127
+     - 6.034
+     - 6.074
      -
    * - fc (kHz)
-     - 244.9
-     - 248.7
-     - 247.0
+     - 244.8
+     - 248.6
+     - 246.9
      -
    * - FS (mV)
-     - 165.5
-     - 236.8
+     - 165.4
+     - 236.7
      - 120.0
      - 120 to 180 (stretch)
    * - sndr_db (dB)
-     - 64.14
-     - 65.68
-     - 62.07
+     - 64.36
+     - 65.85
+     - 62.42
      - at least 60
    * - sndr_tran_db (dB)
-     - 65.07
-     - 67.11
-     - 62.62
+     - 65.34
+     - 67.35
+     - 63.01
      -
    * - noise_uv (uV rms)
      - 25.48
@@ -121,24 +119,29 @@ either side of 19, 14 and 27; the committed benches hold two either side of
      - 18.35
      -
    * - snr_db (dB)
-     - 117.8
-     - 128.3
-     - 112.3
+     - 116.7
+     - 115.4
+     - 120.1
      -
    * - sfdr_db (dB)
-     - 66.48
-     - 70.08
-     - 63.27
+     - 66.88
+     - 70.54
+     - 63.73
      -
    * - idd_ua at 3.3 V (uA)
-     - 43.89
-     - 45.26
-     - 41.23
+     - 43.91
+     - 46.29
+     - 40.70
      - at most 60
+   * - vint common mode, supply run (V)
+     - 1.405
+     - 1.372
+     - 1.411
+     -
    * - t_osc_us (us)
-     - 32.0
-     - 41.7
-     - 24.1
+     - 32.1
+     - 41.8
+     - 24.2
      - at most 100
    * - t_recover_us (us)
      - 67.9
@@ -149,7 +152,8 @@ either side of 19, 14 and 27; the committed benches hold two either side of
 .. figure:: figures/asdm_spectrum.svg
 
    Spectrum of the staircase at tt, four tone periods after 0.5 ms, under the
-   Hann window, from the sndr run of the table above.
+   Hann window, from an sndr run at tt on the same cells before that commit
+   (SNDR of the transient 65.07 dB).
 
 .. figure:: figures/asdm_staircase.svg
 
@@ -160,14 +164,14 @@ The figures are written by ``make plots`` (benches/asdm/plots.py) from the tt
 run of the sndr bench in build/signoff/asdm.
 
 The full scale follows Gm1, because I_fb follows ibias (design review R8). At
-tt it is 165.5 mV against I_fb / Gm1 = 240 nA / 1.452 uS = 165.3 mV from the
+tt it is 165.4 mV against I_fb / Gm1 = 240 nA / 1.452 uS = 165.3 mV from the
 integrator's own bench, so the two measurements of Gm1 agree to 0.1%. At slow
 FS is 237 mV, above the stretch row's 180 mV.
 
-SNDR is lowest at fast, where the transient alone gives 62.6 dB and SFDR
-63.3 dB. On a stand-in of the same extracted comparator and integrator with an
+SNDR is lowest at fast, where the transient alone gives 63.0 dB and SFDR
+63.7 dB. On a stand-in of the same extracted comparator and integrator with an
 ideal feedback current (a bench-only run at tt), the transient gave 70.1 dB,
-against 65.1 dB with the drawn bridge, so the drawn feedback path costs about
+against 65.3 dB with the drawn bridge, so the drawn feedback path costs about
 5 dB at tt. SNR above 110 dB shows that the staircase of the transient carries
 almost no noise, so the noise part of sndr_db is the .noise run's. Of the
 25.5 uV at tt, the integrator's own noise bench accounts for 17.5 uV
@@ -267,14 +271,14 @@ Supply current
    * - bias mirrors, reference excluded
      - 2.5
      - 2.481 / 2.490 / 2.484
-   * - whole asdm in operation
+   * - whole asdm in operation, at 3.3 V
      - 42
-     - 43.89 / 45.26 / 41.23 (the supply bench)
+     - 43.91 / 46.29 / 40.70 (the supply bench)
 
 The parts come from each cell's own bench: the integrator's 8.29 uA at tt less
 the 1 uA of its reference, the comparator's figure without ibias, and the
 bias block's with its three outputs. At tt they add up to 43.95 uA, within
-0.2% of the 43.89 uA that the whole modulator draws. The integrator takes
+0.1% of the 43.91 uA that the whole modulator draws. The integrator takes
 3.3 uA more than planned, for the reasons that its datasheet gives, and the total
 stays 16 uA under the limit.
 

@@ -60,7 +60,7 @@ part of the block brings it.
        give 16.2 to 16.4 pA of it and the degeneration most of the rest. The
        sndr bench of the whole modulator adds the input-referred noise of a
        .noise run of the extracted asdm (18 to 37 uV rms) and meets its row
-       with 62.1 to 65.7 dB (the modulator's datasheet, Results).
+       with 62.4 to 65.8 dB (the modulator's datasheet, Results).
    * - R5
      - Load and tail mismatch gives an input offset of 12 to 19% of full
        scale, and a frequency-based estimate then trims h 18% low.
@@ -274,9 +274,9 @@ requirement was eased.
      - The integrator draws 7.75 uA against 4 uA planned.
      - budget
      - The supply table carries the drawn figures.
-     - the supply bench of the whole modulator: 43.9, 45.3 and 41.2 uA at
+     - the supply bench of the whole modulator: 43.9, 46.3 and 40.7 uA at
        tt, slow and fast against 60 uA, and the supply table of the modulator's datasheet adds
-       the drawn parts to within 0.2% of it
+       the drawn parts to within 0.1% of it
    * - R27
      - The named levers give about 3 times, not 10.
      - blocks the 60-minute limit
