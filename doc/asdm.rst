@@ -103,7 +103,7 @@ judged at 3.3 V at each corner.
      - 236.7
      - 120.0
      - 120 to 180 (stretch)
-   * - sndr_db (dB)
+   * - sndr_db, comparator noise excluded (dB)
      - 64.36
      - 65.85
      - 62.42
@@ -172,11 +172,11 @@ SNDR is lowest at fast, where the transient alone gives 63.0 dB and SFDR
 63.7 dB. On a stand-in of the same extracted comparator and integrator with an
 ideal feedback current (a bench-only run at tt), the transient gave 70.1 dB,
 against 65.3 dB with the drawn bridge, so the drawn feedback path costs about
-5 dB at tt. SNR above 110 dB shows that the staircase of the transient carries
-almost no noise, so the noise part of sndr_db is the .noise run's. Of the
-25.5 uV at tt, the integrator's own noise bench accounts for 17.5 uV
-(25.35 pA / 1.452 uS), and the feedback bridge, whose bench gives 27 pA rms,
-most of the rest.
+5 dB at tt. The transient holds no device noise, and sndr_db leaves out the
+comparator's own noise, which the .noise run with shorted integrating nodes
+does not see. Of the 25.5 uV at tt, the integrator's own noise bench accounts
+for 17.5 uV (25.35 pA / 1.452 uS), and the feedback bridge, whose bench gives
+27 pA rms, most of the rest.
 
 Crossing corners
 ----------------
@@ -329,7 +329,7 @@ ngspice transient analysis has no device noise. The sndr bench therefore runs a
 source, whose current is the output, and the comparator held in one state,
 integrates the input-referred noise from 10 Hz to 10 kHz (noise_uv), and adds
 its power to the noise and distortion of the transient (sndr_tran_db) to give
-sndr_db.
+sndr_db. The comparator's own noise is not in sndr_db.
 
 The testbench benches/ideal holds the loop with ideal elements: a behavioural
 integrator, an event-accurate hysteresis, FS = 150 mV, a 1 kHz tone at 0.8 FS

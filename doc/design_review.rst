@@ -308,3 +308,9 @@ requirement was eased.
      - The cost bench prices a code by its period.
      - the cost bench: 153 points a pair of edges and 53.6 a microsecond at
        the trim bench's tolerances, so code 96 costs 2.2 times code 19
+   * - R32
+     - The sndr bench's .noise run shorts vintp and vintn, which hides the
+       comparator's noise, and the transient holds none.
+     - overstates sndr margin
+     - None in the circuit. The datasheet says sndr_db excludes it.
+     - no bench measures it
