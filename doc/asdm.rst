@@ -172,11 +172,10 @@ SNDR is lowest at fast, where the transient alone gives 63.0 dB and SFDR
 63.7 dB. On a stand-in of the same extracted comparator and integrator with an
 ideal feedback current (a bench-only run at tt), the transient gave 70.1 dB,
 against 65.3 dB with the drawn bridge, so the drawn feedback path costs about
-5 dB at tt. The transient holds no device noise, and sndr_db leaves out the
-comparator's own noise, which the .noise run with shorted integrating nodes
-does not see. Of the 25.5 uV at tt, the integrator's own noise bench accounts
-for 17.5 uV (25.35 pA / 1.452 uS), and the feedback bridge, whose bench gives
-27 pA rms, most of the rest.
+5 dB at tt. sndr_db leaves out the comparator's own noise, which the .noise
+run with shorted integrating nodes does not see. Of the 25.5 uV at tt, the
+integrator's own noise bench accounts for 17.5 uV (25.35 pA / 1.452 uS), and
+the feedback bridge, whose bench gives 27 pA rms, most of the rest.
 
 Crossing corners
 ----------------
